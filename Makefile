@@ -1,0 +1,80 @@
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PYTHON := $(or $(PYTHON_EXE),python3)
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+CONFIGS := signoff/abba_latch.toml
+LIBRARY := signoff/abba_latch.toml
+CELLS := cml_bias cml_buf_x1
+CORNERS := tt ss
+LAYOUT_LIB := tech/template.tcl $(wildcard layout/lib/*.tcl layout/lib/*.py)
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
+BENCHES := bias buffer rail
+
+.PHONY: all views install report test unit signoff clean
+
+# BUILD AND INSTALL
+all: views install report
+
+views: $(NETLISTS) $(GDS) $(BUILT_LEF) $(EXTRACTED) $(BUILT_LIB)
+
+install: views
+	cp $(BUILT_LEF) lef/
+	cp $(BUILT_LIB) lib/
+
+# SCHEMATICS
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+# LAYOUTS
+build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
+	@mkdir -p build/gds build/lef build/log
+	BUILD=build $(MAGIC) $< > build/log/$*.magic.log 2>&1
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef || { tail -20 build/log/$*.magic.log; exit 1; }
+	$(PYTHON) layout/lib/extblock.py build/gds/$*.gds
+
+# EXTRACTION
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(LIBRARY)
+	signoff extract $(LIBRARY) $* > /dev/null
+
+# BENCH TEMPLATE
+build/template.spice: tech/template_spice.tcl tech/template.tcl $(CELLS:%=lef/%.lef)
+	@mkdir -p build
+	tclsh tech/template_spice.tcl $@ $(CELLS:%=lef/%.lef)
+
+# REPORT TABLES
+report: install build/template.spice
+	@rm -rf build/report && mkdir -p build/report
+	@for bench in $(BENCHES); do \
+	    signoff sim $(LIBRARY) $$bench > build/report/$$bench.txt 2>&1 || { cat build/report/$$bench.txt; exit 1; }; \
+	    cp -r build/signoff/abba_latch.sim.$$bench/spec/$$bench build/report/; \
+	done
+	tclsh report/datasheet.tcl doc/datasheet.md build/report lef \
+	    "\`signoff sim $(LIBRARY) BENCH\` on tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
+
+# TESTS
+test:
+	$(MAKE) views
+	$(MAKE) unit
+	$(MAKE) signoff
+
+unit:
+	tclsh tests/template.test
+
+signoff: build/template.spice
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

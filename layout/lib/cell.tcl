@@ -1,0 +1,71 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. tech template.tcl]
+source [file join $here draw.tcl]
+
+namespace eval cell {
+    variable name
+    variable width
+}
+
+proc cell::begin {cellname columns} {
+    variable name $cellname
+    variable width [expr {$columns * $template::xgrid}]
+    units microns
+    snap internal
+    drc off
+    load $cellname -force
+    box values 0 0 0 0
+    return $width
+}
+
+# RAILS
+proc cell::rails {} {
+    variable width
+    set half [expr {$template::rail_width / 2.0}]
+    set top $template::height
+    draw::pin VSS metal1 0 [expr {-$half}] $width $half inout ground
+    port shape abutment
+    draw::pin VDD metal1 0 [expr {$top - $half}] $width [expr {$top + $half}] inout power
+    port shape abutment
+
+    # substrate tie under VSS
+    draw::ptap 0.12 -0.08 [expr {$width - 0.12}] 0.08
+}
+
+# BIAS TRACKS
+# Every track crosses the whole cell, so abutted cells join them.
+proc cell::tracks {} {
+    variable width
+    foreach track $template::track_names {
+        set y [template::track_y $track]
+        set half [expr {$template::track_width / 2.0}]
+        set class [expr {$track eq "STBY" ? "input" : "inout"}]
+        draw::pin $track $template::track_layer 0 [expr {$y - $half}] $width [expr {$y + $half}] $class
+    }
+}
+
+# Vertical Metal2 stub centred on column x; the router lands on it from
+# Metal3.
+proc cell::signal_pin {pinname column y0 y1 {class input}} {
+    set x [expr {$column * $template::xgrid}]
+    set half [expr {$template::pin_width / 2.0}]
+    draw::pin $pinname $template::pin_layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1 $class
+    return $x
+}
+
+# FINISH
+proc cell::finish {outdir} {
+    variable name
+    variable width
+    select top cell
+    property FIXED_BBOX [format "0 0 %.3f %.3f" $width $template::height]
+    property LEFclass BLOCK
+    property LEFsymmetry "X Y"
+    file mkdir [file join $outdir gds] [file join $outdir lef]
+    gds write [file join $outdir gds $name.gds]
+    lef write [file join $outdir lef $name.lef] -hide
+}
+
+proc cell::column_x {column} {
+    return [expr {$column * $template::xgrid}]
+}

@@ -1,0 +1,7 @@
+// Bias generator for the CML cells: it has no logic, only ports.
+module cml_bias (IREF, VBN, VBP, STBY);
+    input IREF;
+    inout VBN;
+    inout VBP;
+    input STBY;
+endmodule

@@ -1,0 +1,44 @@
+# abba-latch
+
+abba-latch is a small library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at 1.2 V, and a study that tells an optical-link team which D-latch to put in a clock path that is powered down between bursts. It is meant for designers who place these cells in a block with OpenROAD, and for the link team that reads the study.
+
+Every cell is a LEF block on one template (15.12 um high, 0.48 um column grid), so cells abut in a row and share their VDD and VSS rails and the Metal2 bias tracks VBN, VBP and STBY. Differential signals are pairs named X and X_b, with CML levels (high at VDD, low at VDD less the swing). The design is described in the project's architecture document; doc/datasheet.md gives the cells' figures and doc/design_review.rst the review findings with the test or run that covers each.
+
+## Cells
+
+| Cell | Function | State |
+|---|---|---|
+| cml_bias | VBN from IREF (20 uA), for every tail | built |
+| cml_buf_x1 | Y = A | built |
+
+The remaining cells of the architecture are listed in signoff/pending with the step that builds them.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every cell and view (netlists, layouts, LEF, extracted netlists, Liberty), installs the LEF and Liberty into lef/ and lib/, and regenerates the report tables in doc/ |
+| `make test` | builds every view under build/, runs the project's own tests, then `signoff run` on each configuration, then prints signoff/pending |
+
+`make -j` spreads layouts, extractions and characterisation over the cores. Every step writes under build/.
+
+## Sign-off
+
+The project is signed off with the `signoff` command (version 1.6c on this machine), which the project needs but does not contain. It judges DRC, LVS, extraction, LEF, originality, the Verilog and Liberty models against ngspice, the specification rows of signoff/abba_latch.toml and the rebuilt views. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
+
+The locked part of the specification (kinds, kit, corners and the acceptance rows) is in signoff/abba_latch.limits.toml and signoff/matching.limits.toml. They are copies of the specification's lock and are never edited.
+
+## Tools
+
+| Tool | Version used | Note |
+|---|---|---|
+| signoff | 1.6c | required |
+| Magic | 8.3.629 | layouts, extraction |
+| Netgen | 1.5.321 | LVS, through signoff |
+| xschem | 3.4.7 | the specification names 3.4; 3.4.7 is installed and used |
+| ngspice | 45 | with the kit's OSDI models |
+| KLayout | 0.30.8 | DRC through signoff, and the Python module for GDS post-processing |
+| tclsh with tcllib | 8.6.16, tcllib 2.0 | characterisation, reports and tests |
+| Python | 3.11 or newer | tomllib reads the configuration |
+
+The PDK is IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2`, with the kit's Magic device generators, xschem symbols and ngspice models. .ci/run installs the Debian packages it uses where they are missing and then calls `make test`.
