@@ -10,6 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CONFIGS := signoff/abba_latch.toml
 LIBRARY := signoff/abba_latch.toml
 CELLS := cml_bias cml_buf_x1
+TIMED_CELLS := cml_buf_x1
 CORNERS := tt ss
 LAYOUT_LIB := tech/template.tcl $(wildcard layout/lib/*.tcl layout/lib/*.py)
 
@@ -30,6 +31,7 @@ views: $(NETLISTS) $(GDS) $(BUILT_LEF) $(EXTRACTED) $(BUILT_LIB)
 install: views
 	cp $(BUILT_LEF) lef/
 	cp $(BUILT_LIB) lib/
+	for cell in $(TIMED_CELLS); do tclsh char/specify.tcl lib/abba_latch_tt.lib verilog/$$cell.v; done
 
 # SCHEMATICS
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -63,14 +65,33 @@ report: install build/template.spice
 	tclsh report/datasheet.tcl doc/datasheet.md build/report lef \
 	    "\`signoff sim $(LIBRARY) BENCH\` on tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
 
+# CHARACTERISATION
+CHAR := $(wildcard char/*.tcl) $(LIBRARY) signoff/abba_latch.limits.toml
+
+define characterise
+build/char/$(1)/$(2)/$(1).lib: $(CHAR) $(EXTRACTED) lef/$(1).lef
+	tclsh char/characterise.tcl $(LIBRARY) $(1) $(2) build/char > /dev/null
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call characterise,$(cell),$(corner)))))
+
+define assemble
+build/lib/abba_latch_$(1).lib: $(CHAR) $(CELLS:%=lef/%.lef) $(foreach cell,$(CELLS),build/char/$(cell)/$(1)/$(cell).lib)
+	@mkdir -p build/lib
+	tclsh char/assemble.tcl $(LIBRARY) $(1) build/char $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call assemble,$(corner))))
+
 # TESTS
 test:
 	$(MAKE) views
 	$(MAKE) unit
 	$(MAKE) signoff
 
-unit:
+unit: build/template.spice
 	tclsh tests/template.test
+	tclsh tests/report.test
+	tclsh tests/char.test
+	tclsh tests/figures.test
 
 signoff: build/template.spice
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -1,0 +1,58 @@
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+
+proc char::write_atomic {path text} {
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc char::characterise {config_path cell corner_name out} {
+    variable runs
+    set started [clock milliseconds]
+    set config [read_config $config_path]
+    set setup [setup $config $cell $corner_name]
+    set folder [file join $out $cell $corner_name]
+    file delete -force $folder
+    file mkdir $folder
+
+    # STATIC FIGURES
+    set results [dict create leakage [leakage $setup $folder] timing {}]
+    dict set results capacitance [dict merge [signal_capacitance $setup $folder] [bias_capacitance $setup $folder]]
+
+    # ARCS
+    set timing {}
+    foreach arc [dict get $setup arcs] {
+        lassign $arc kind related pin sense
+        switch -- $kind {
+            combinational {
+                set tables {}
+                foreach edge {rise fall} {
+                    set found [delay_tables $setup $arc $edge $folder]
+                    set output_edge [dict get $found edge]
+                    dict set tables cell_$output_edge [dict get $found delay]
+                    dict set tables ${output_edge}_transition [dict get $found slew]
+                }
+                dict lappend timing $pin [list $related $sense $kind $tables]
+            }
+            default {
+                error "$cell: no procedure characterises arcs of kind $kind"
+            }
+        }
+    }
+    dict set results timing $timing
+
+    # RESULTS
+    write_atomic [file join $folder $cell.lib] [cell_group $setup $results]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    write_atomic [file join $folder summary.txt] "$cell at $corner_name: $runs ngspice runs, [format %.1f $seconds] s\n"
+}
+
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh char/characterise.tcl CONFIG CELL CORNER FOLDER"
+    exit 2
+}
+if {[catch {char::characterise {*}$argv} message]} {
+    puts stderr "characterise: $message"
+    exit 1
+}

@@ -1,0 +1,45 @@
+namespace eval char {
+    # TABLE INDEX
+    # slews in ns, loads in pF
+    variable slews {0.02 0.05 0.12}
+    variable loads {0.005 0.02 0.04}
+    variable template delay_template
+
+    # THRESHOLDS
+    # shares of each pin's swing
+    variable delay_share 0.5
+    variable slew_lower_share 0.2
+    variable slew_upper_share 0.8
+
+    # LIBERTY UNITS
+    variable units {time {1ns 1e-9} capacitive_load {1pf 1e-12} leakage_power {1uW 1e-6}}
+
+    # TRANSIENT RUNS
+    # The sign-off command lets ngspice take steps of about 100 ps; its
+    # figures then scatter by about 1 ps around the converged ones, which a
+    # longest step of 2 ps reaches.
+    variable options "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
+    variable longest_step 2e-12
+    variable lead 0.05e-9
+    variable settle 2e-9
+    variable settle_window 0.5e-9
+    variable capacitance_slew 0.05
+
+    # LIMITS
+    # output drift over settle_window
+    variable settled_share 0.01
+    # first to last crossing
+    variable crossing_spread 0.5e-12
+
+    # BIAS PINS
+    # Bias pins are read in AC at 1 GHz: below about 300 MHz the loop of
+    # cml_bias makes its VBN look inductive, and no slower measure gives a
+    # capacitance there.
+    variable bias_frequency 1e9
+    variable bias_least_volts 1e-6
+
+    # PATHS
+    # written by signoff extract
+    variable extracted build/extracted/%s.spice
+    variable kit ihp-sg13g2
+}

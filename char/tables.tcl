@@ -1,0 +1,385 @@
+namespace eval char {}
+
+# INPUT EDGES
+proc char::ramp_duration {slew} {
+    variable slew_lower_share
+    variable slew_upper_share
+    return [expr {$slew * [unit time] / ($slew_upper_share - $slew_lower_share)}]
+}
+
+# edge time from the longest ramp
+proc char::edge_middle {slews} {
+    variable lead
+    set longest 0.0
+    foreach slew $slews {
+        set longest [expr {max($longest, [ramp_duration $slew])}]
+    }
+    return [expr {$lead + $longest / 2}]
+}
+
+proc char::lightest {loads} {
+    set least [lindex $loads 0]
+    foreach load $loads {
+        if {$load < $least} {set least $load}
+    }
+    return $least
+}
+
+proc char::ramp {setup pin edge slew middle} {
+    lassign [dict get $setup drive $pin] low high
+    lassign [expr {$edge eq "rise" ? [list $low $high] : [list $high $low]}] from to
+    set duration [ramp_duration $slew]
+    set start [format %.6e [expr {$middle - $duration / 2}]]
+    set end [format %.6e [expr {$middle + $duration / 2}]]
+    return "pwl(0 $from $start $from $end $to)"
+}
+
+proc char::opposite {edge} {
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+proc char::input_threshold {setup pin} {
+    variable delay_share
+    lassign [dict get $setup drive $pin] low high
+    return [expr {$low + $delay_share * ($high - $low)}]
+}
+
+# input sources
+proc char::input_lines {setup state moves slew middle} {
+    set lines {}
+    foreach pin [dict get $setup inputs] {
+        if {[dict exists $moves $pin]} {
+            set value [ramp $setup $pin [dict get $moves $pin] $slew $middle]
+        } else {
+            set value [lindex [dict get $setup drive $pin] [dict get $state $pin]]
+        }
+        lappend lines "vin_[node $pin] [net $setup $pin] 0 $value"
+    }
+    return $lines
+}
+
+proc char::load_lines {setup load} {
+    return [lmap pin [dict get $setup outputs] {
+        string cat "cload_[node $pin] [net $setup $pin] 0 " [format %.6e [expr {$load * [unit capacitive_load]}]]
+    }]
+}
+
+# a pin and its partner
+proc char::moves {setup pin edge} {
+    set moves [dict create $pin $edge]
+    set partner [partner [dict get $setup pairs] $pin]
+    if {$partner ne ""} {dict set moves $partner [opposite $edge]}
+    return $moves
+}
+
+proc char::flipped {state moves} {
+    dict for {pin edge} $moves {
+        dict set state $pin [expr {$edge eq "rise" ? 1 : 0}]
+    }
+    return $state
+}
+
+# start state of an arc
+proc char::arc_start {setup related pin edge} {
+    set moves [moves $setup $related $edge]
+    set function [dict get $setup functions $pin]
+    set found {}
+    foreach state [dict get $setup states] {
+        if {[dict get $state $related] != ($edge eq "rise" ? 0 : 1)} continue
+        if {[function_value $function $state] != [function_value $function [flipped $state $moves]]} {
+            lappend found $state
+        }
+    }
+    if {[llength $found] == 0} {error "no edge of $related switches $pin"}
+    if {[llength $found] > 1} {error "$pin switches with $related from [llength $found] side states; the characteriser takes one"}
+    return [lindex $found 0]
+}
+
+# LEVELS
+# against the highest 0 and lowest 1
+proc char::check_level {pin volts level bounds where} {
+    lassign $bounds highest_zero lowest_one
+    if {$level == 0 && $volts > $highest_zero} {
+        error "$pin is [format %.4f $volts] V $where, above its highest 0 ([format %.4f $highest_zero] V)"
+    }
+    if {$level == 1 && $volts < $lowest_one} {
+        error "$pin is [format %.4f $volts] V $where, below its lowest 1 ([format %.4f $lowest_one] V)"
+    }
+}
+
+# EDGE MEASURES
+# The output's thresholds are shares of its own levels before and after the
+# edge, as the sign-off command takes them.
+proc char::edge_measures {k input input_edge input_level output output_edge end} {
+    variable delay_share
+    variable slew_lower_share
+    variable slew_upper_share
+    variable settle_window
+    if {$output_edge eq "rise"} {
+        set shares [list $delay_share $slew_lower_share $slew_upper_share]
+    } else {
+        set shares [list [expr {1 - $delay_share}] [expr {1 - $slew_upper_share}] [expr {1 - $slew_lower_share}]]
+    }
+    lassign $shares middle first second
+    set in "v(x$k.$input)"
+    set out "v(x$k.$output)"
+    set trigger "trig $in val=$input_level $input_edge=1"
+    return [list \
+        "meas tran start_$k find $out at=0" \
+        "meas tran end_$k find $out at=[format %.6e $end]" \
+        "meas tran before_end_$k find $out at=[format %.6e [expr {$end - $settle_window}]]" \
+        "let middle_$k = start_$k + $middle * (end_$k - start_$k)" \
+        "let first_$k = start_$k + $first * (end_$k - start_$k)" \
+        "let second_$k = start_$k + $second * (end_$k - start_$k)" \
+        "meas tran delay_first_$k $trigger targ $out val=\$&middle_$k $output_edge=1" \
+        "meas tran delay_last_$k $trigger targ $out val=\$&middle_$k $output_edge=last" \
+        "meas tran slew_first_$k trig $out val=\$&first_$k $output_edge=1 targ $out val=\$&second_$k $output_edge=1" \
+        "meas tran slew_last_$k trig $out val=\$&first_$k $output_edge=last targ $out val=\$&second_$k $output_edge=last"]
+}
+
+proc char::edge_names {k} {
+    return [lmap name {start end before_end delay_first delay_last slew_first slew_last} {string cat $name _ $k}]
+}
+
+# checked figures of one copy
+proc char::edge_figures {values k pin output_edge bounds} {
+    variable settled_share
+    variable crossing_spread
+    variable settle_window
+    foreach name {start end before_end delay_first delay_last slew_first slew_last} {
+        set $name [dict get $values ${name}_$k]
+    }
+    set before [expr {$output_edge eq "rise" ? 0 : 1}]
+    check_level $pin $start $before $bounds "before its edge"
+    check_level $pin $end [expr {1 - $before}] $bounds "after its edge"
+    set swing [expr {abs($end - $start)}]
+    if {abs($end - $before_end) > $settled_share * $swing} {
+        error "$pin has not settled: it moved by [format %.3g [expr {abs($end - $before_end)}]] V over the last [format %.3g [expr {$settle_window * 1e9}]] ns of the run"
+    }
+    if {abs($delay_last - $delay_first) > $crossing_spread || abs($slew_last - $slew_first) > $crossing_spread} {
+        error "$pin crosses its thresholds more than once"
+    }
+    if {$slew_first <= 0} {error "$pin has a slew of [format %.3g $slew_first] s"}
+    return [list $delay_first $slew_first]
+}
+
+# DELAY AND SLEW TABLES
+# One run holds the whole table, a copy of the cell and its fixture for
+# each point. Loads sit on every output, and a pin's partner in legal moves
+# the other way.
+proc char::delay_tables {setup arc edge folder} {
+    variable slews
+    variable loads
+    variable settle
+    variable longest_step
+    lassign $arc kind related pin sense
+    set state [arc_start $setup $related $pin $edge]
+    set moves [moves $setup $related $edge]
+    set output_edge [expr {($sense eq "positive_unate") == ($edge eq "rise") ? "rise" : "fall"}]
+    if {[function_value [dict get $setup functions $pin] [flipped $state $moves]] != ($output_edge eq "rise")} {
+        error "[dict get $setup cell]: $sense contradicts the function of $pin"
+    }
+    set middle [edge_middle $slews]
+    set end [expr {2 * $middle + $settle}]
+    set level [input_threshold $setup $related]
+
+    # one copy per point
+    set copies {}
+    set control [list "tran 1p [format %.6e $end] 0 $longest_step"]
+    set names {}
+    set k 0
+    foreach slew $slews {
+        foreach load $loads {
+            set lines [concat [input_lines $setup $state $moves $slew $middle] [load_lines $setup $load]]
+            lappend copies [copy_lines $setup $k $lines]
+            lappend control {*}[edge_measures $k [net $setup $related] $edge $level [net $setup $pin] $output_edge $end]
+            lappend names {*}[edge_names $k]
+            incr k
+        }
+    }
+    set name ${related}_${pin}_$output_edge
+    set text [run_ngspice [file join $folder $name] $name [deck $setup "$related to $pin, $output_edge" $copies $control]]
+    set values [values $text $names "the log of $name"]
+
+    # rows by slew, columns by load
+    set delays {}
+    set transitions {}
+    set k 0
+    foreach slew $slews {
+        set delay_row {}
+        set slew_row {}
+        foreach load $loads {
+            lassign [edge_figures $values $k $pin $output_edge [dict get $setup bounds $pin]] delay transition
+            lappend delay_row [expr {$delay / [unit time]}]
+            lappend slew_row [expr {$transition / [unit time]}]
+            incr k
+        }
+        lappend delays $delay_row
+        lappend transitions $slew_row
+    }
+    return [dict create edge $output_edge delay $delays slew $transitions]
+}
+
+# SIGNAL PIN CAPACITANCE
+# Charge over swing, as the sign-off command takes it: the pin and its
+# partner switch with the lightest load on the outputs, and the charge is
+# what the pin's source delivers beyond its standing current.
+proc char::pin_capacitance {charges swing} {
+    set most 0.0
+    foreach charge $charges {
+        if {abs($charge) > $most} {set most [expr {abs($charge)}]}
+    }
+    return [expr {$most / $swing}]
+}
+
+proc char::signal_capacitance {setup folder} {
+    variable loads
+    variable capacitance_slew
+    variable settle
+    variable longest_step
+    set inputs [dict get $setup inputs]
+    if {[llength $inputs] == 0} {return {}}
+    set middle [edge_middle [list $capacitance_slew]]
+    set end [expr {2 * $middle + $settle}]
+
+    # both edges of each pin and partner
+    set copies {}
+    set control [list "tran 1p [format %.6e $end] 0 $longest_step"]
+    set names {}
+    set copies_of {}
+    set k 0
+    set done {}
+    foreach pin $inputs {
+        if {$pin in $done} continue
+        foreach edge {rise fall} {
+            set moves [moves $setup $pin $edge]
+            set state ""
+            foreach candidate [dict get $setup states] {
+                if {[dict get $candidate $pin] == ($edge eq "rise" ? 0 : 1)} {
+                    set state $candidate
+                    break
+                }
+            }
+            if {$state eq ""} {error "no legal state lets $pin $edge"}
+            set lines [concat [input_lines $setup $state $moves $capacitance_slew $middle] [load_lines $setup [lightest $loads]]]
+            lappend copies [copy_lines $setup $k $lines]
+            foreach moved [dict keys $moves] {
+                set current "i(v.x$k.vp_[node $moved])"
+                lappend control "meas tran charge_${k}_[node $moved] integ $current from=0 to=[format %.6e $end]" \
+                    "meas tran current_${k}_[node $moved] find $current at=[format %.6e $end]"
+                lappend names charge_${k}_[node $moved] current_${k}_[node $moved]
+                dict lappend copies_of $moved $k
+            }
+            incr k
+        }
+        lappend done {*}[dict keys $moves]
+    }
+    set text [run_ngspice [file join $folder capacitance] capacitance [deck $setup "pin capacitance" $copies $control]]
+    set values [values $text $names "the log of capacitance"]
+
+    # charge over swing
+    set result {}
+    foreach pin $inputs {
+        set charges [lmap k [dict get $copies_of $pin] {
+            expr {[dict get $values charge_${k}_[node $pin]] - [dict get $values current_${k}_[node $pin]] * $end}
+        }]
+        lassign [dict get $setup drive $pin] low high
+        dict set result $pin [pin_capacitance $charges [expr {$high - $low}]]
+    }
+    return $result
+}
+
+# BIAS PIN CAPACITANCE
+# The admittance into the pin at the operating point, from the current
+# through its ammeter and the current beside it. The ammeter's AC reaches a
+# pin that a source holds, the current one that a current source feeds.
+proc char::bias_figure {pin capacitance volts} {
+    variable bias_least_volts
+    if {$volts < $bias_least_volts} {
+        error "$pin hardly moves in AC ([format %.3g $volts] V per volt and ampere); its capacitance can't be read"
+    }
+    if {$capacitance <= 0} {
+        error "$pin shows a capacitance of [format %.3g $capacitance] F at the operating point"
+    }
+    return $capacitance
+}
+
+proc char::bias_capacitance {setup folder} {
+    variable bias_frequency
+    set pins [dict get $setup bias_pins]
+    if {[llength $pins] == 0} {return {}}
+    set state [lindex [dict get $setup states] 0]
+    set copies {}
+    set control [list "ac lin 1 $bias_frequency $bias_frequency"]
+    set names {}
+    set k 0
+    foreach pin $pins {
+        lappend copies [copy_lines $setup $k [input_lines $setup $state {} 0 0] $pin]
+        set volts "v(x$k.d_[node $pin])"
+        lappend control \
+            "let capacitance_$k = real(imag((1 + i(v.x$k.vp_[node $pin])) / $volts) / (2 * pi * $bias_frequency))" \
+            "let volts_$k = real(mag($volts))" \
+            "print capacitance_$k" "print volts_$k"
+        lappend names capacitance_$k volts_$k
+        incr k
+    }
+    set text [run_ngspice [file join $folder bias] bias [deck $setup "bias pin capacitance" $copies $control]]
+    set values [values $text $names "the log of bias"]
+
+    # checked figures
+    set result {}
+    set k 0
+    foreach pin $pins {
+        dict set result $pin [bias_figure $pin [dict get $values capacitance_$k] [dict get $values volts_$k]]
+        incr k
+    }
+    return $result
+}
+
+# LEAKAGE
+proc char::check_power {cell when watts} {
+    if {$watts <= 0} {error "$cell takes [format %.3g $watts] W at [expr {$when eq "" ? "rest" : $when}]"}
+    return $watts
+}
+
+# The power that enters the cell through all its ports in each legal
+# state; the fixture's own is not the cell's. The outputs must show the
+# levels that their functions give.
+proc char::leakage {setup folder} {
+    set copies {}
+    set control [list op]
+    set names {}
+    set k 0
+    foreach state [dict get $setup states] {
+        lappend copies [copy_lines $setup $k [input_lines $setup $state {} 0 0]]
+        set terms [lmap port [dict get $setup ports] {
+            string cat "v(x$k.d_[node $port]) * i(v.x$k.vp_[node $port])"
+        }]
+        lappend control "let power_$k = [join $terms { + }]" "print power_$k"
+        lappend names power_$k
+        set j 0
+        foreach pin [dict get $setup outputs] {
+            lappend control "let level_${k}_$j = v(x$k.d_[node $pin])" "print level_${k}_$j"
+            lappend names level_${k}_$j
+            incr j
+        }
+        incr k
+    }
+    set text [run_ngspice [file join $folder leakage] leakage [deck $setup "leakage" $copies $control]]
+    set values [values $text $names "the log of leakage"]
+
+    # levels, then power
+    set result {}
+    set k 0
+    foreach state [dict get $setup states] {
+        set j 0
+        foreach pin [dict get $setup outputs] {
+            set level [function_value [dict get $setup functions $pin] $state]
+            check_level $pin [dict get $values level_${k}_$j] $level [dict get $setup bounds $pin] "at [when_text $state]"
+            incr j
+        }
+        lappend result [when_text $state] [check_power [dict get $setup cell] [when_text $state] [dict get $values power_$k]]
+        incr k
+    }
+    return $result
+}

@@ -1,0 +1,5 @@
+kind = "cells"
+kit = "nokit"
+
+[library]
+cells = ["cml_buf_x1"]
