@@ -9,8 +9,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 CONFIGS := signoff/abba_latch.toml
 LIBRARY := signoff/abba_latch.toml
-CELLS := cml_bias cml_buf_x1
-TIMED_CELLS := cml_buf_x1
+CELLS := cml_bias cml_buf_x1 cml_dlatch_r
+TIMED_CELLS := cml_buf_x1 cml_dlatch_r
 CORNERS := tt ss
 LAYOUT_LIB := tech/template.tcl $(wildcard layout/lib/*.tcl layout/lib/*.py)
 
@@ -19,7 +19,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
-BENCHES := bias buffer rail
+BENCHES := bias buffer latch rail
 
 .PHONY: all views install report test unit signoff clean
 

@@ -18,18 +18,18 @@ First review
    * - 1
      - Narrow pairs (2 um) at 200 uA lose the stored state in hold; the off clock device carries 14 to 27% of the tail.
      - high
-     - Every pair runs at low overdrive: 8 um pairs of four 2 um fingers. cml_buf_x1 already uses this pair unit.
-     - Latch bench rows (hold margin, tail VDS, clock-pair VDS) with cml_dlatch_r, step 2 (pending: plan:row:latch_tail).
+     - Every pair runs at low overdrive: 8 um pairs of four 2 um fingers, in cml_buf_x1 and in all three pairs of cml_dlatch_r.
+     - Latch bench rows latch_hold_margin_tt and _ss, latch_tail_vds_tt and _ss, latch_clock_vds_tt and _ss. The extracted latch holds 0.970 of its tracked differential at tt, 0.989 at ss and -40 C and 0.933 at ss and 125 C; its clock pair has 0.070 V or more across it.
    * - 2
      - The hold loop gain of a 2 um hold pair is about 1, so the held swing decays at ss.
      - high
      - The same wide pairs; the hold-margin row catches a weak hold pair.
-     - Hold-margin row, step 2 (pending: plan:row:latch_tail).
+     - latch_hold_margin_tt (at least 0.95) and latch_hold_margin_ss (at least 0.9 at -40 C and 125 C); tests/figures.test recomputes the margin from a second run's waveforms.
    * - 3
      - ss at 125 C is not the worst headroom corner; ss at -40 C left 0.131 V across the tail.
      - high
      - Headroom and hold rows run at ss at both -40 C and 125 C in CI through the ``at`` key.
-     - Latch bench rows, step 2. cml_buf_x1 has 0.375 V across its tail at ss, 125 C (buffer_tail_vds).
+     - The latch's ss rows run at -40 C and 125 C. At ss and -40 C the latch tail has 0.259 V across it, the least of the three runs (latch_tail_vds_ss, at least 0.2 V).
    * - 4
      - A PMOS load with its gate at VSS swings from 191 mV to 574 mV over the corners.
      - high
@@ -39,7 +39,7 @@ First review
      - The master's drain sat at 0.57 V and the tail at 0.32 V, so the tail gave 182 uA, not 200 uA.
      - medium
      - Mirror units of 4/0.5 um, and a replica of one data and one clock device at a tenth of their width holds the master's drain at a latch tail's voltage. A source follower drives VBN.
-     - Rows bias_tail and buffer_tail (211 uA at tt and ss; the buffer's tail sees more VDS than a latch's) and bias_vbn.
+     - Rows bias_tail, buffer_tail and latch_tail_tt and _ss: the latch tail carries 202 to 203 uA at tt and at ss at both temperatures, the buffer's 211 uA because its tail sees more VDS than a latch's. tests/figures.test compares each with IREF times the unit ratio.
    * - 6
      - Sixteen sleep latches waking at once pull VBN from 0.57 V to 0.42 V and cut a neighbour's tail from 231 uA to 65 uA.
      - high

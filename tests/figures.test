@@ -35,7 +35,9 @@ test agree-zero {a zero hand value is no comparison} -body {
 proc bench {name args} {
     exec signoff sim $::config $name {*}$args > [file join $::scratch $name.txt] 2>@1
     set runs [dict create]
-    foreach corner {tt ss} {
+    set wheres [lsort [glob -nocomplain -tails -type d -directory [file join $::root build signoff abba_latch.sim.$name spec $name] *]]
+    if {[llength $wheres] == 0} {error "$name: no runs"}
+    foreach corner $wheres {
         set folder [file join $::root build signoff abba_latch.sim.$name spec $name $corner]
         dict set runs $corner [figures::read_log [file join $folder run.log]]
         file delete -force [file join $::scratch $name$args $corner]
@@ -54,6 +56,7 @@ proc value {runs corner name} {
 set bias [bench bias]
 set buffer [bench buffer]
 set rail [bench rail]
+set latch [bench latch]
 set bias_schematic [bench bias --schematic]
 set buffer_schematic [bench buffer --schematic]
 
@@ -65,7 +68,8 @@ proc read_file {path} {
     return $text
 }
 
-proc sheet_resistance {corner} {
+proc sheet_resistance {where} {
+    set corner [lindex [split $where _] 0]
     set limits [json::json2dict [exec python3 -c {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))} signoff/abba_latch.limits.toml]]
     set section res_typ
     foreach entry [dict get $limits corner] {
@@ -108,21 +112,26 @@ test tail-ratio {tail current against IREF times the unit ratio} -body {
         lappend result [agree [value $buffer $corner tail_ua] $expected 0.10] \
             [agree [value $bias $corner tail_ua] $expected 0.10]
     }
+    foreach where [dict keys $latch] {
+        lappend result [agree [value $latch $where tail_ua] $expected 0.10]
+    }
     set result
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 # Swing is the tail current through one load, R = rsh l / w + 2 rz / w.
 test swing-ir {swing against tail current times the hand load value} -body {
-    set width [netlist_size cml_buf_x1 RA w]
-    set length [netlist_size cml_buf_x1 RA l]
     set result {}
-    foreach corner {tt ss} {
-        set ohm [expr {[sheet_resistance $corner] * $length / $width + 2 * [head_resistance] / $width}]
-        set expected [expr {[value $buffer $corner tail_ua] * 1e-6 * $ohm * 1e3}]
-        lappend result [agree [value $buffer $corner swing_mv] $expected 0.05]
+    foreach cell {cml_buf_x1 cml_dlatch_r} runs [list $buffer $latch] {
+        set width [netlist_size $cell RA w]
+        set length [netlist_size $cell RA l]
+        foreach corner [dict keys $runs] {
+            set ohm [expr {[sheet_resistance $corner] * $length / $width + 2 * [head_resistance] / $width}]
+            set expected [expr {[value $runs $corner tail_ua] * 1e-6 * $ohm * 1e3}]
+            lappend result [agree [value $runs $corner swing_mv] $expected 0.05]
+        }
     }
     set result
-} -result {1 1}
+} -result {1 1 1 1 1}
 
 # The follower's load is one mirror unit, so it carries about IREF.
 test follower-current {cml_bias supply current against IREF} -body {
@@ -237,6 +246,48 @@ test buffer-delay-wrdata {bench delays against crossings of a second run} -body 
     }
     set result
 } -result {1 1 1 1}
+
+# Latch figures from a second run's waveforms, sampled at the bench's own
+# times with this test's interpolation.
+proc sample {path column time} {
+    set previous {}
+    foreach line [split [read_file $path] \n] {
+        if {[llength $line] < 2} continue
+        set now [lindex $line 0]
+        set value [lindex $line $column]
+        if {$previous ne "" && $now >= $time} {
+            lassign $previous last_time last_value
+            return [expr {$last_value + ($value - $last_value) * double($time - $last_time) / ($now - $last_time)}]
+        }
+        set previous [list $now $value]
+    }
+    error "$path: no sample at $time"
+}
+
+proc bench_time {deck name} {
+    if {![regexp -line "^meas tran $name find \\S+ at=(\\S+)n\$" [read_file [file join $::root benches $deck]] -> time]} {
+        error "$deck: no time for $name"
+    }
+    return [expr {$time * 1e-9}]
+}
+
+test latch-wrdata {hold margin, tail and clock-pair VDS from a second run} -body {
+    set result {}
+    foreach corner [dict keys $latch] {
+        set folder [rerun latch $corner "tran 1p 5n\nwrdata waves.txt v(q) v(q_b) v(xdut.tail) v(xdut.ts) v(xdut.hs)"]
+        set file [file join $folder waves.txt]
+        set track [bench_time latch.sp tracked]
+        set held [bench_time latch.sp held]
+        set hold [bench_time latch.sp tail_hold]
+        set margin [expr {([sample $file 1 $held] - [sample $file 3 $held]) / ([sample $file 1 $track] - [sample $file 3 $track])}]
+        set tail_vds [expr {min([sample $file 5 $track], [sample $file 5 $hold])}]
+        set clock_vds [expr {min([sample $file 7 $track] - [sample $file 5 $track], [sample $file 9 $hold] - [sample $file 5 $hold])}]
+        lappend result [agree [value $latch $corner hold_margin] $margin 0.01] \
+            [agree [value $latch $corner tail_vds_v] $tail_vds 0.01] \
+            [agree [value $latch $corner clock_vds_v] $clock_vds 0.02]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1}
 
 test crossings-sense {a falling difference is a fall, a rising one a rise} -body {
     set path [file join $scratch crossings.txt]

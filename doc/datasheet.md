@@ -25,8 +25,8 @@ Two abutting rows share each rail. The tail sources sit on the local VSS, while 
 
 | Port | Direction | Meaning |
 |---|---|---|
-| A, A_b | input | CML input pair: high at VDD, low at VDD less the swing |
-| Y, Y_b | output | CML output pair |
+| A, A_b, D, D_b, CLK, CLK_b | input | CML input pairs: high at VDD, low at VDD less the swing |
+| Y, Y_b, Q, Q_b | output | CML output pairs |
 | VBN | inout | gate voltage of the NMOS tail mirror, driven by cml_bias |
 | VBP | inout | gate voltage of the PMOS loads; not driven yet, it only passes through |
 | STBY | input | standby request, CMOS level, asserted high; held low in every cell built so far |
@@ -44,6 +44,10 @@ cml_bias draws IREF and about 20 uA in its follower, also in standby. It has no 
 ## cml_buf_x1
 
 Y follows A. The tail is ten mirror units (200 uA nominal, 211 uA with a buffer's tail voltage), the pair is four 2/0.13 um fingers a side drawn as ABBAABBA, and each load is an rppd of 1 by 6.23 um, 1.69 kOhm by the hand formula R = 260 Ohm/sq x l / w + 2 x 35 Ohm um / w. The ss corner uses the kit's wcs resistors, so the swing is higher there, and the least swing (tt with bcs resistors) comes with `make corners`.
+
+## cml_dlatch_r
+
+Q follows D while CLK is high and holds while CLK is low. The tail (ten mirror units) feeds a clock pair that steers the current either to the track pair, whose gates are D and D_b, or to the cross-coupled hold pair. All three pairs use the pair unit of cml_buf_x1 (four 2/0.13 um fingers a side, drawn ABBAABBA with a dummy at each end), and the loads are rppd of 1 by 6.5 um (1.76 kOhm by the hand formula). With the clock at the data's common mode the clock pair runs nearly in triode, so the latch table bounds the voltage across it, across the tail, and the stored differential after 1 ns of hold against an opposing D. The tail node (tail) and the clock pair's drains (ts and hs) carry labels for the benches.
 
 Timing and capacitance tables for every cell are in lib/abba_latch_tt.lib and lib/abba_latch_ss.lib, characterised on the extracted netlists at 50% of each pin's own levels.
 
