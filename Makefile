@@ -55,14 +55,29 @@ build/template.spice: tech/template_spice.tcl tech/template.tcl $(CELLS:%=lef/%.
 	@mkdir -p build
 	tclsh tech/template_spice.tcl $@ $(CELLS:%=lef/%.lef)
 
+# BENCH RUNS
+# signoff sim keeps one folder per bench, so the schematic run of a bench
+# waits for its layout run; each run's decks and logs are copied out.
+BENCH_RUNS := $(BENCHES:%=build/benches/layout/%.done)
+SCHEMATIC_RUNS := build/benches/schematic/bias.done build/benches/schematic/buffer.done
+
+define simulate
+	@mkdir -p $(@D)
+	signoff sim $(LIBRARY) $* $(1) > $(@D)/$*.txt 2>&1 || { tail -5 $(@D)/$*.txt; exit 1; }
+	@rm -rf $(@D)/$* && cp -r build/signoff/abba_latch.sim.$*/spec/$* $(@D)/$*
+	@for folder in $(@D)/$*/*/; do cp build/signoff/abba_latch.sim.$*/spice/.spiceinit $$folder; done
+	@touch $@
+endef
+
+build/benches/layout/%.done: benches/%.sp $(EXTRACTED) $(LIBRARY) build/template.spice
+	$(call simulate,)
+
+build/benches/schematic/%.done: build/benches/layout/%.done $(NETLISTS)
+	$(call simulate,--schematic)
+
 # REPORT TABLES
-report: install build/template.spice
-	@rm -rf build/report && mkdir -p build/report
-	@for bench in $(BENCHES); do \
-	    signoff sim $(LIBRARY) $$bench > build/report/$$bench.txt 2>&1 || { cat build/report/$$bench.txt; exit 1; }; \
-	    cp -r build/signoff/abba_latch.sim.$$bench/spec/$$bench build/report/; \
-	done
-	tclsh report/datasheet.tcl doc/datasheet.md build/report lef \
+report: install $(BENCH_RUNS)
+	tclsh report/datasheet.tcl doc/datasheet.md build/benches/layout lef \
 	    "\`signoff sim $(LIBRARY) BENCH\` on tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
 
 # CHARACTERISATION
@@ -87,11 +102,13 @@ test:
 	$(MAKE) unit
 	$(MAKE) signoff
 
-unit: build/template.spice
+unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS)
 	tclsh tests/template.test
 	tclsh tests/report.test
 	tclsh tests/char.test
 	tclsh tests/figures.test
+	tclsh tests/independent.test
+	tclsh check/independent.tcl
 
 signoff: build/template.spice
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -17,7 +17,9 @@ proc char::characterise {config_path cell corner_name out} {
     file mkdir $folder
 
     # STATIC FIGURES
-    set results [dict create leakage [leakage $setup $folder] timing {}]
+    set rest [leakage $setup $folder]
+    dict set setup rest [dict get $rest rest]
+    set results [dict create leakage [dict get $rest power] timing {}]
     dict set results capacitance [dict merge [signal_capacitance $setup $folder] [bias_capacitance $setup $folder]]
 
     # ARCS
@@ -25,18 +27,17 @@ proc char::characterise {config_path cell corner_name out} {
     foreach arc [dict get $setup arcs] {
         lassign $arc kind related pin sense
         switch -- $kind {
-            combinational {
+            combinational - rising_edge - falling_edge {
                 set tables {}
-                foreach edge {rise fall} {
-                    set found [delay_tables $setup $arc $edge $folder]
-                    set output_edge [dict get $found edge]
+                foreach output_edge {rise fall} {
+                    set found [delay_tables $setup $arc $output_edge $folder]
                     dict set tables cell_$output_edge [dict get $found delay]
                     dict set tables ${output_edge}_transition [dict get $found slew]
                 }
                 dict lappend timing $pin [list $related $sense $kind $tables]
             }
             default {
-                error "$cell: no procedure characterises arcs of kind $kind"
+                dict lappend timing $pin [list $related "" $kind [constraint_tables $setup $arc $folder]]
             }
         }
     }

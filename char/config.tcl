@@ -251,8 +251,51 @@ proc char::function_value {function state} {
     return [expr "($expression) ? 1 : 0"]
 }
 
-proc char::when_text {state} {
-    return [join [lmap {pin bit} $state {expr {$bit ? $pin : "!$pin"}}] &]
+# STORED STATES
+# While its enable holds, a latch stores its data_in; otherwise either
+# value.
+proc char::stored_states {states latch} {
+    if {[dict size $latch] == 0} {return $states}
+    lassign [dict get $latch states] true false
+    set found {}
+    foreach state $states {
+        set values {0 1}
+        if {[function_value [dict get $latch enable] $state]} {
+            set values [list [function_value [dict get $latch data_in] $state]]
+        }
+        foreach value $values {
+            lappend found [dict merge $state [dict create $true $value $false [expr {1 - $value}]]]
+        }
+    }
+    return $found
+}
+
+# a state after its inputs moved
+proc char::latched {setup state} {
+    set latch [dict get $setup latch]
+    if {[dict size $latch] == 0 || ![function_value [dict get $latch enable] $state]} {return $state}
+    lassign [dict get $latch states] true false
+    set value [function_value [dict get $latch data_in] $state]
+    return [dict merge $state [dict create $true $value $false [expr {1 - $value}]]]
+}
+
+# The inputs, and for a latch the output that shows its state, as the
+# kit's latches give them.
+proc char::when_text {setup state} {
+    set terms {}
+    foreach pin [dict get $setup inputs] {
+        lappend terms [expr {[dict get $state $pin] ? $pin : "!$pin"}]
+    }
+    set latch [dict get $setup latch]
+    if {[dict size $latch]} {
+        set true [lindex [dict get $latch states] 0]
+        foreach pin [dict get $setup outputs] {
+            if {[dict get $setup functions $pin] eq $true} {
+                lappend terms [expr {[dict get $state $true] ? $pin : "!$pin"}]
+            }
+        }
+    }
+    return [join $terms &]
 }
 
 # SUPPLIES
@@ -320,6 +363,14 @@ proc char::setup {config cell corner_name} {
 
     # logic and levels
     set functions [dict get $logic $cell functions]
+    set latch {}
+    if {[dict exists $logic $cell latch]} {
+        set latch [dict get $logic $cell latch]
+        foreach key {states enable data_in} {
+            if {![dict exists $latch $key]} {error "$cell: the latch in char/cells.tcl has no $key"}
+        }
+        if {[llength [dict get $latch states]] != 2} {error "$cell: the latch in char/cells.tcl must name two states"}
+    }
     if {[lsort [dict keys $functions]] ne [lsort $outputs]} {
         error "$cell: char/cells.tcl gives functions of [dict keys $functions], the LEF has outputs $outputs"
     }
@@ -374,7 +425,7 @@ proc char::setup {config cell corner_name} {
     }
     return [dict create cell $cell corner $corner corner_name $corner_name ports $ports nets $net_of \
         supplies $supplies held $held bias_pins $bias_pins inputs $inputs outputs $outputs \
-        drive $drive bounds $bounds pairs $pairs states [legal_states $inputs $pairs] \
-        functions $functions arcs [dict get $logic $cell arcs] fixture $fixture included $included \
+        drive $drive bounds $bounds pairs $pairs states [stored_states [legal_states $inputs $pairs] $latch] \
+        functions $functions latch $latch arcs [dict get $logic $cell arcs] fixture $fixture included $included \
         area [expr {[dict get $macro width] * [dict get $macro height]}] macro $macro]
 }

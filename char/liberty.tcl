@@ -19,14 +19,28 @@ proc char::unit {quantity} {
     return [lindex [dict get $units $quantity] 1]
 }
 
-proc char::table_lines {kind rows} {
+# a table's template and indices
+proc char::table_form {kind timing_type} {
     variable slews
     variable loads
     variable template
-    set lines [list "        $kind ($template) \{" \
-        "          index_1 (\"[join $slews {, }]\");" \
-        "          index_2 (\"[join $loads {, }]\");" \
-        "          values ( \\"]
+    variable constraint_slews
+    variable constraint_template
+    variable width_template
+    if {![string match *_constraint $kind]} {return [list $template [list $slews $loads]]}
+    if {$timing_type eq "min_pulse_width"} {return [list $width_template [list $constraint_slews]]}
+    return [list $constraint_template [list $constraint_slews $constraint_slews]]
+}
+
+proc char::table_lines {kind form rows} {
+    lassign $form template indices
+    set lines [list "        $kind ($template) \{"]
+    set at 1
+    foreach index $indices {
+        lappend lines "          index_$at (\"[join $index {, }]\");"
+        incr at
+    }
+    lappend lines "          values ( \\"
     set last [expr {[llength $rows] - 1}]
     set at 0
     foreach row $rows {
@@ -39,11 +53,55 @@ proc char::table_lines {kind rows} {
     return $lines
 }
 
+proc char::timing_lines {cell arcs} {
+    set table_order {cell_rise rise_transition cell_fall fall_transition rise_constraint fall_constraint}
+    set lines {}
+    foreach arc $arcs {
+        lassign $arc related sense kind tables
+        lappend lines "      timing () \{" "        related_pin : \"$related\";"
+        if {$sense ne ""} {lappend lines "        timing_sense : $sense;"}
+        lappend lines "        timing_type : $kind;"
+        foreach name [dict keys $tables] {
+            if {$name ni $table_order} {error "$cell: no Liberty table is named $name"}
+        }
+        foreach name $table_order {
+            if {[dict exists $tables $name]} {
+                lappend lines {*}[table_lines $name [table_form $name $kind] [dict get $tables $name]]
+            }
+        }
+        lappend lines "      \}"
+    }
+    return $lines
+}
+
+# what the constraints of a latch mean; kinds of the same criterion share
+# a clause
+proc char::criterion_text {setup kinds} {
+    variable criteria
+    variable bisection_steps
+    lassign [state_pins $setup] true_pin false_pin
+    set enable [dict get $setup latch enable]
+    set names {setup setup hold hold pulse "pulse width"}
+    set groups {}
+    foreach kind $kinds {
+        dict lappend groups [dict get $criteria $kind] [dict get $names $kind]
+    }
+    set clauses {}
+    dict for {criterion named} $groups {
+        set after [expr {round([dict get $criterion after] * 1e12)}]
+        set percent [expr {round(100 * [dict get $criterion share])}]
+        set text "[join $named { and }]: $true_pin - $false_pin on the side of the value to store"
+        if {$percent > 0} {append text " by $percent% of its swing at rest"}
+        append text [expr {$after > 0 ? " from $after ps after $enable closes the latch" : " from the edge of $enable that closes the latch"}]
+        lappend clauses "$text to the end of the run"
+    }
+    return "    /* [join $clauses {; }]; each the working end of a bisection in $bisection_steps steps */"
+}
+
 # results holds capacitance {pin farads}, leakage {when watts} and timing
 # {pin {{related sense kind {table rows ...}} ...}}, with the tables named
 # as in Liberty.
 proc char::cell_group {setup results} {
-    set table_order {cell_rise rise_transition cell_fall fall_transition}
     set cell [dict get $setup cell]
 
     # AREA
@@ -62,37 +120,50 @@ proc char::cell_group {setup results} {
         lappend lines "    leakage_power () \{ when : \"$when\"; value : [number [expr {$watts / [unit leakage_power]}]]; \}"
     }
 
+    # CONSTRAINT CRITERION
+    variable constraint_kinds
+    set kinds {}
+    dict for {pin arcs} [dict get $results timing] {
+        foreach arc $arcs {
+            set timing_type [lindex $arc 2]
+            if {![dict exists $constraint_kinds $timing_type]} continue
+            set kind [lindex [dict get $constraint_kinds $timing_type] 0]
+            if {$kind ni $kinds} {lappend kinds $kind}
+        }
+    }
+    if {[llength $kinds]} {lappend lines [criterion_text $setup $kinds]}
+
     # PINS
     dict for {port supply} [dict get $setup supplies] {
         set type [expr {[lindex $supply 0] eq "POWER" ? "primary_power" : "primary_ground"}]
         lappend lines "    pg_pin ($port) \{ pg_type : $type; voltage_name : $port; \}"
     }
+    set clocks {}
+    if {[dict size [dict get $setup latch]]} {set clocks [dict get $setup latch enable]}
     foreach port [dict get $setup ports] {
         if {[dict exists $setup supplies $port]} continue
         set direction [string tolower [dict get $setup macro pins $port direction]]
+        set arcs [expr {[dict exists $results timing $port] ? [dict get $results timing $port] : {}}]
         if {$port ni [dict get $setup outputs]} {
-            set farads [dict get $results capacitance $port]
-            lappend lines "    pin ($port) \{ direction : $direction; capacitance : [format %.6f [expr {$farads / [unit capacitive_load]}]]; \}"
+            set capacitance "capacitance : [format %.6f [expr {[dict get $results capacitance $port] / [unit capacitive_load]}]];"
+            if {[llength $arcs] == 0 && $port ni $clocks} {
+                lappend lines "    pin ($port) \{ direction : $direction; $capacitance \}"
+                continue
+            }
+            lappend lines "    pin ($port) \{"
+            if {$port in $clocks} {lappend lines "      clock : true;"}
+            lappend lines "      direction : $direction;" "      $capacitance" {*}[timing_lines $cell $arcs] "    \}"
             continue
         }
         lappend lines "    pin ($port) \{" "      direction : $direction;" "      function : \"[dict get $setup functions $port]\";"
-        if {[dict exists $results timing $port]} {
-            foreach arc [dict get $results timing $port] {
-                lassign $arc related sense kind tables
-                lappend lines "      timing () \{" "        related_pin : \"$related\";" \
-                    "        timing_sense : $sense;" "        timing_type : $kind;"
-                foreach name [dict keys $tables] {
-                    if {$name ni $table_order} {error "$cell: no Liberty table is named $name"}
-                }
-                foreach name $table_order {
-                    if {[dict exists $tables $name]} {
-                        lappend lines {*}[table_lines $name [dict get $tables $name]]
-                    }
-                }
-                lappend lines "      \}"
-            }
-        }
-        lappend lines "    \}"
+        lappend lines {*}[timing_lines $cell $arcs] "    \}"
+    }
+
+    # STORAGE
+    set latch [dict get $setup latch]
+    if {[dict size $latch]} {
+        lappend lines "    latch ([join [dict get $latch states] {, }]) \{" \
+            "      enable : \"[dict get $latch enable]\";" "      data_in : \"[dict get $latch data_in]\";" "    \}"
     }
     lappend lines "  \}"
     return "[join $lines \n]\n"
@@ -103,6 +174,9 @@ proc char::library_header {name corner_name corner voltages} {
     variable slews
     variable loads
     variable template
+    variable constraint_slews
+    variable constraint_template
+    variable width_template
     variable delay_share
     variable slew_lower_share
     variable slew_upper_share
@@ -141,6 +215,16 @@ proc char::library_header {name corner_name corner voltages} {
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[join $slews {, }]\");" \
         "    index_2 (\"[join $loads {, }]\");" \
+        "  \}" \
+        "  lu_table_template ($constraint_template) \{" \
+        "    variable_1 : constrained_pin_transition;" \
+        "    variable_2 : related_pin_transition;" \
+        "    index_1 (\"[join $constraint_slews {, }]\");" \
+        "    index_2 (\"[join $constraint_slews {, }]\");" \
+        "  \}" \
+        "  lu_table_template ($width_template) \{" \
+        "    variable_1 : constrained_pin_transition;" \
+        "    index_1 (\"[join $constraint_slews {, }]\");" \
         "  \}"
     return "[join $lines \n]\n"
 }
@@ -276,9 +360,16 @@ proc char::liberty_numbers {text} {
     return $numbers
 }
 
+# A table of one index is a single row.
 proc char::liberty_table {group} {
     set rows [lmap row [liberty_attribute $group values] {liberty_numbers $row}]
     set index_1 [liberty_numbers [lindex [liberty_attribute $group index_1] 0]]
+    if {![dict exists [dict get $group attributes] index_2]} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $index_1]} {
+            error "[dict get $group kind] holds no single row of [llength $index_1] values"
+        }
+        return [dict create index_1 $index_1 index_2 {} rows $rows]
+    }
     set index_2 [liberty_numbers [lindex [liberty_attribute $group index_2] 0]]
     if {[llength $rows] != [llength $index_1]} {error "[dict get $group kind] has [llength $rows] rows for [llength $index_1] slews"}
     foreach row $rows {

@@ -38,6 +38,29 @@ namespace eval char {
     variable bias_frequency 1e9
     variable bias_least_volts 1e-6
 
+    # CONSTRAINTS
+    # slews of both pins, in ns
+    variable constraint_slews {0.02 0.12}
+    variable constraint_template constraint_template
+    variable width_template width_template
+
+    # A latch has its value when Q - Q_b lies on that value's side by share
+    # of its swing at rest, from after seconds past the clock edge that
+    # closes it to the end of the run. A new value (setup, pulse width) need
+    # only be on its side, since the hold pair regenerates it; a held one
+    # must keep half its swing, since an output that comes near its middle
+    # has nearly been lost.
+    variable criteria {
+        setup {after 50e-12 share 0.0}
+        hold {after 0.0 share 0.5}
+        pulse {after 50e-12 share 0.0}
+    }
+
+    # bisection brackets {fails works}, in ns
+    variable brackets {setup {0.0 0.16} hold {-0.1 0.1} pulse {0.02 0.22}}
+    variable bisection_steps 6
+    variable constraint_settle 1e-9
+
     # PATHS
     # written by signoff extract
     variable extracted build/extracted/%s.spice

@@ -25,13 +25,32 @@ proc char::lightest {loads} {
     return $least
 }
 
-proc char::ramp {setup pin edge slew middle} {
+# Each event {middle slew} turns the pin over, crossing its threshold at
+# middle; the ramps of a pulse shorter than its edges overlap and add up.
+proc char::wave {setup pin level events} {
     lassign [dict get $setup drive $pin] low high
-    lassign [expr {$edge eq "rise" ? [list $low $high] : [list $high $low]}] from to
-    set duration [ramp_duration $slew]
-    set start [format %.6e [expr {$middle - $duration / 2}]]
-    set end [format %.6e [expr {$middle + $duration / 2}]]
-    return "pwl(0 $from $start $from $end $to)"
+    set ramps {}
+    set times [list 0.0]
+    foreach event $events {
+        lassign $event middle slew
+        set duration [ramp_duration $slew]
+        set start [expr {$middle - $duration / 2}]
+        lappend ramps [list $start $duration]
+        lappend times $start [expr {$start + $duration}]
+    }
+    set points {}
+    foreach time [lsort -real -unique $times] {
+        set share $level
+        set sign [expr {$level ? -1 : 1}]
+        foreach ramp $ramps {
+            lassign $ramp start duration
+            set share [expr {$share + $sign * min(1.0, max(0.0, ($time - $start) / $duration))}]
+            set sign [expr {-$sign}]
+        }
+        set share [expr {round($share * 1e9) / 1e9}]
+        lappend points [if {$time == 0} {string cat 0} {format %.6e $time}] [format %.6g [expr {$low + $share * ($high - $low)}]]
+    }
+    return "pwl([join $points])"
 }
 
 proc char::opposite {edge} {
@@ -44,18 +63,56 @@ proc char::input_threshold {setup pin} {
     return [expr {$low + $delay_share * ($high - $low)}]
 }
 
-# input sources
-proc char::input_lines {setup state moves slew middle} {
+# input sources; events holds the edges of each pin that moves
+proc char::input_lines {setup state events} {
     set lines {}
     foreach pin [dict get $setup inputs] {
-        if {[dict exists $moves $pin]} {
-            set value [ramp $setup $pin [dict get $moves $pin] $slew $middle]
+        if {[dict exists $events $pin]} {
+            set value [wave $setup $pin [dict get $state $pin] [dict get $events $pin]]
         } else {
             set value [lindex [dict get $setup drive $pin] [dict get $state $pin]]
         }
         lappend lines "vin_[node $pin] [net $setup $pin] 0 $value"
     }
     return $lines
+}
+
+# a pin and its partner, turned over together
+proc char::edge_events {setup pin slew middle {events {}}} {
+    foreach moved [list $pin [partner [dict get $setup pairs] $pin]] {
+        if {$moved ne ""} {dict lappend events $moved [list $middle $slew]}
+    }
+    return $events
+}
+
+# A latch that holds is bistable. ngspice finds its operating point by gmin
+# stepping, which ignores .nodeset and lands between the two states, so
+# the outputs are held by .ic until the transient starts: at the levels
+# that the leakage run left, or, in that run, at their bounds.
+proc char::hold_lines {setup k state} {
+    set latch [dict get $setup latch]
+    if {[dict size $latch] == 0 || [function_value [dict get $latch enable] $state]} {return {}}
+    set when [when_text $setup $state]
+    set lines {}
+    foreach pin [dict get $setup outputs] {
+        if {[dict exists $setup rest $when $pin]} {
+            set volts [dict get $setup rest $when $pin]
+        } else {
+            set volts [lindex [dict get $setup bounds $pin] [function_value [dict get $setup functions $pin] $state]]
+        }
+        lappend lines ".ic v(x$k.d_[node $pin])=$volts"
+    }
+    return $lines
+}
+
+# the first state in which no latch holds, for runs that start from the
+# operating point alone
+proc char::open_state {setup} {
+    set latch [dict get $setup latch]
+    foreach state [dict get $setup states] {
+        if {[dict size $latch] == 0 || [function_value [dict get $latch enable] $state]} {return $state}
+    }
+    error "[dict get $setup cell] holds in every state"
 }
 
 proc char::load_lines {setup load} {
@@ -72,25 +129,38 @@ proc char::moves {setup pin edge} {
     return $moves
 }
 
-proc char::flipped {state moves} {
+proc char::flipped {setup state moves} {
     dict for {pin edge} $moves {
         dict set state $pin [expr {$edge eq "rise" ? 1 : 0}]
     }
-    return $state
+    return [latched $setup $state]
+}
+
+proc char::related_edge {kind sense output_edge} {
+    switch -- $kind {
+        rising_edge {return rise}
+        falling_edge {return fall}
+    }
+    switch -- $sense {
+        positive_unate {return $output_edge}
+        negative_unate {return [opposite $output_edge]}
+    }
+    error "a $kind arc that is $sense has no edge of its related pin"
 }
 
 # start state of an arc
-proc char::arc_start {setup related pin edge} {
+proc char::arc_start {setup related pin edge output_edge} {
     set moves [moves $setup $related $edge]
     set function [dict get $setup functions $pin]
+    set before [expr {$output_edge eq "rise" ? 0 : 1}]
     set found {}
     foreach state [dict get $setup states] {
         if {[dict get $state $related] != ($edge eq "rise" ? 0 : 1)} continue
-        if {[function_value $function $state] != [function_value $function [flipped $state $moves]]} {
+        if {[function_value $function $state] == $before && [function_value $function [flipped $setup $state $moves]] != $before} {
             lappend found $state
         }
     }
-    if {[llength $found] == 0} {error "no edge of $related switches $pin"}
+    if {[llength $found] == 0} {error "no $edge of $related makes $pin $output_edge"}
     if {[llength $found] > 1} {error "$pin switches with $related from [llength $found] side states; the characteriser takes one"}
     return [lindex $found 0]
 }
@@ -167,18 +237,14 @@ proc char::edge_figures {values k pin output_edge bounds} {
 # One run holds the whole table, a copy of the cell and its fixture for
 # each point. Loads sit on every output, and a pin's partner in legal moves
 # the other way.
-proc char::delay_tables {setup arc edge folder} {
+proc char::delay_tables {setup arc output_edge folder} {
     variable slews
     variable loads
     variable settle
     variable longest_step
     lassign $arc kind related pin sense
-    set state [arc_start $setup $related $pin $edge]
-    set moves [moves $setup $related $edge]
-    set output_edge [expr {($sense eq "positive_unate") == ($edge eq "rise") ? "rise" : "fall"}]
-    if {[function_value [dict get $setup functions $pin] [flipped $state $moves]] != ($output_edge eq "rise")} {
-        error "[dict get $setup cell]: $sense contradicts the function of $pin"
-    }
+    set edge [related_edge $kind $sense $output_edge]
+    set state [arc_start $setup $related $pin $edge $output_edge]
     set middle [edge_middle $slews]
     set end [expr {2 * $middle + $settle}]
     set level [input_threshold $setup $related]
@@ -190,8 +256,8 @@ proc char::delay_tables {setup arc edge folder} {
     set k 0
     foreach slew $slews {
         foreach load $loads {
-            set lines [concat [input_lines $setup $state $moves $slew $middle] [load_lines $setup $load]]
-            lappend copies [copy_lines $setup $k $lines]
+            set lines [concat [input_lines $setup $state [edge_events $setup $related $slew $middle]] [load_lines $setup $load]]
+            lappend copies [concat [copy_lines $setup $k $lines] [hold_lines $setup $k $state]]
             lappend control {*}[edge_measures $k [net $setup $related] $edge $level [net $setup $pin] $output_edge $end]
             lappend names {*}[edge_names $k]
             incr k
@@ -217,7 +283,7 @@ proc char::delay_tables {setup arc edge folder} {
         lappend delays $delay_row
         lappend transitions $slew_row
     }
-    return [dict create edge $output_edge delay $delays slew $transitions]
+    return [dict create delay $delays slew $transitions]
 }
 
 # SIGNAL PIN CAPACITANCE
@@ -261,8 +327,9 @@ proc char::signal_capacitance {setup folder} {
                 }
             }
             if {$state eq ""} {error "no legal state lets $pin $edge"}
-            set lines [concat [input_lines $setup $state $moves $capacitance_slew $middle] [load_lines $setup [lightest $loads]]]
-            lappend copies [copy_lines $setup $k $lines]
+            set lines [concat [input_lines $setup $state [edge_events $setup $pin $capacitance_slew $middle]] \
+                [load_lines $setup [lightest $loads]]]
+            lappend copies [concat [copy_lines $setup $k $lines] [hold_lines $setup $k $state]]
             foreach moved [dict keys $moves] {
                 set current "i(v.x$k.vp_[node $moved])"
                 lappend control "meas tran charge_${k}_[node $moved] integ $current from=0 to=[format %.6e $end]" \
@@ -308,13 +375,13 @@ proc char::bias_capacitance {setup folder} {
     variable bias_frequency
     set pins [dict get $setup bias_pins]
     if {[llength $pins] == 0} {return {}}
-    set state [lindex [dict get $setup states] 0]
+    set state [open_state $setup]
     set copies {}
     set control [list "ac lin 1 $bias_frequency $bias_frequency"]
     set names {}
     set k 0
     foreach pin $pins {
-        lappend copies [copy_lines $setup $k [input_lines $setup $state {} 0 0] $pin]
+        lappend copies [concat [copy_lines $setup $k [input_lines $setup $state {}] $pin] [hold_lines $setup $k $state]]
         set volts "v(x$k.d_[node $pin])"
         lappend control \
             "let capacitance_$k = real(imag((1 + i(v.x$k.vp_[node $pin])) / $volts) / (2 * pi * $bias_frequency))" \
@@ -342,24 +409,39 @@ proc char::check_power {cell when watts} {
     return $watts
 }
 
+proc char::check_rest {cell when watts before} {
+    variable settled_share
+    if {abs($watts - $before) > $settled_share * abs($watts)} {
+        error "$cell has not settled at [expr {$when eq "" ? "rest" : $when}]: its power moved from [format %.4g $before] W to [format %.4g $watts] W"
+    }
+    return $watts
+}
+
 # The power that enters the cell through all its ports in each legal
-# state; the fixture's own is not the cell's. The outputs must show the
-# levels that their functions give.
+# state; the fixture's own is not the cell's. It is read at the end of a
+# transient, since the operating point loses a latch's stored value. The
+# outputs must show the levels that their functions give, and these levels
+# start the held copies of later runs.
 proc char::leakage {setup folder} {
+    variable settle
+    variable settle_window
+    set end [format %.6e $settle]
+    set before [format %.6e [expr {$settle - $settle_window}]]
     set copies {}
-    set control [list op]
+    set control [list "tran [format %.6e [expr {$settle_window / 25}]] $end"]
     set names {}
     set k 0
     foreach state [dict get $setup states] {
-        lappend copies [copy_lines $setup $k [input_lines $setup $state {} 0 0]]
+        lappend copies [concat [copy_lines $setup $k [input_lines $setup $state {}]] [hold_lines $setup $k $state]]
         set terms [lmap port [dict get $setup ports] {
             string cat "v(x$k.d_[node $port]) * i(v.x$k.vp_[node $port])"
         }]
-        lappend control "let power_$k = [join $terms { + }]" "print power_$k"
-        lappend names power_$k
+        lappend control "let watts_$k = [join $terms { + }]" \
+            "meas tran power_$k find watts_$k at=$end" "meas tran before_$k find watts_$k at=$before"
+        lappend names power_$k before_$k
         set j 0
         foreach pin [dict get $setup outputs] {
-            lappend control "let level_${k}_$j = v(x$k.d_[node $pin])" "print level_${k}_$j"
+            lappend control "meas tran level_${k}_$j find v(x$k.d_[node $pin]) at=$end"
             lappend names level_${k}_$j
             incr j
         }
@@ -369,17 +451,21 @@ proc char::leakage {setup folder} {
     set values [values $text $names "the log of leakage"]
 
     # levels, then power
-    set result {}
+    set power {}
+    set rest {}
     set k 0
     foreach state [dict get $setup states] {
+        set when [when_text $setup $state]
         set j 0
         foreach pin [dict get $setup outputs] {
-            set level [function_value [dict get $setup functions $pin] $state]
-            check_level $pin [dict get $values level_${k}_$j] $level [dict get $setup bounds $pin] "at [when_text $state]"
+            set volts [dict get $values level_${k}_$j]
+            check_level $pin $volts [function_value [dict get $setup functions $pin] $state] [dict get $setup bounds $pin] "at $when"
+            dict set rest $when $pin $volts
             incr j
         }
-        lappend result [when_text $state] [check_power [dict get $setup cell] [when_text $state] [dict get $values power_$k]]
+        set watts [check_power [dict get $setup cell] $when [dict get $values power_$k]]
+        dict set power $when [check_rest [dict get $setup cell] $when $watts [dict get $values before_$k]]
         incr k
     }
-    return $result
+    return [dict create power $power rest $rest]
 }

@@ -4,7 +4,8 @@ namespace eval char {
 }
 
 # Each path's rise and fall delay is the middle entry of its cell_rise and
-# cell_fall table.
+# cell_fall table. Each timing check takes the largest entry of its tables,
+# which holds at every slew of the index.
 proc char::specify_paths {library cell} {
     if {[liberty_attribute $library time_unit] ne "1ns"} {
         error "the Liberty's time_unit is [liberty_attribute $library time_unit]; Verilog takes delays in ns"
@@ -14,24 +15,92 @@ proc char::specify_paths {library cell} {
         set group
     }]
     if {[llength $groups] != 1} {error "the Liberty has [llength $groups] cells named $cell"}
+    set group [lindex $groups 0]
+    set latches [liberty_children $group latch]
     set lines {}
-    foreach pin [liberty_children [lindex $groups 0] pin] {
+    set checks {}
+    set widths {}
+    foreach pin [liberty_children $group pin] {
+        set name [lindex [dict get $pin arguments] 0]
         foreach timing [liberty_children $pin timing] {
             set related [lindex [liberty_attribute $timing related_pin] 0]
-            set delays {}
-            foreach kind {cell_rise cell_fall} {
-                set tables [liberty_children $timing $kind]
-                if {[llength $tables] != 1} {error "$cell: the arc from $related to [lindex [dict get $pin arguments] 0] has [llength $tables] $kind tables"}
-                set table [liberty_table [lindex $tables 0]]
-                set row [expr {[llength [dict get $table index_1]] / 2}]
-                set column [expr {[llength [dict get $table index_2]] / 2}]
-                lappend delays [format %.4f [lindex [dict get $table rows] $row $column]]
+            set type combinational
+            if {[dict exists [dict get $timing attributes] timing_type]} {set type [lindex [liberty_attribute $timing timing_type] 0]}
+            switch -- $type {
+                combinational {
+                    lappend lines "        ($related => $name) = ([join [path_delays $cell $timing $related $name] {, }]);"
+                }
+                rising_edge - falling_edge {
+                    set edge [expr {$type eq "rising_edge" ? "posedge" : "negedge"}]
+                    set source [edge_source $cell $latches $pin $name]
+                    lappend lines "        ($edge $related => ($name $source)) = ([join [path_delays $cell $timing $related $name] {, }]);"
+                }
+                setup_rising - setup_falling - hold_rising - hold_falling {
+                    lassign [split $type _] kind way
+                    set edge [expr {$way eq "rising" ? "posedge" : "negedge"}]
+                    dict set checks [list $edge $related $name] $kind [largest $cell $timing $type]
+                }
+                min_pulse_width {
+                    foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
+                        if {[llength [liberty_children $timing $table]]} {
+                            lappend widths "        \$width($edge $related, [format %.4f [largest $cell $timing $type $table]]);"
+                        }
+                    }
+                }
+                default {
+                    error "$cell: specify has no form for the $type arc from $related to $name"
+                }
             }
-            lappend lines "        ($related => [lindex [dict get $pin arguments] 0]) = ([join $delays {, }]);"
+        }
+    }
+    dict for {key limits} $checks {
+        lassign $key edge related name
+        if {[dict exists $limits setup] && [dict exists $limits hold]} {
+            lappend lines "        \$setuphold($edge $related, $name, [format %.4f [dict get $limits setup]], [format %.4f [dict get $limits hold]]);"
+        } elseif {[dict exists $limits setup]} {
+            lappend lines "        \$setup($name, $edge $related, [format %.4f [dict get $limits setup]]);"
+        } else {
+            lappend lines "        \$hold($edge $related, $name, [format %.4f [dict get $limits hold]]);"
         }
     }
     if {[llength $lines] == 0} {error "$cell has no timing arc in the Liberty"}
-    return $lines
+    return [concat $lines $widths]
+}
+
+proc char::path_delays {cell timing related name} {
+    set delays {}
+    foreach kind {cell_rise cell_fall} {
+        set tables [liberty_children $timing $kind]
+        if {[llength $tables] != 1} {error "$cell: the arc from $related to $name has [llength $tables] $kind tables"}
+        set table [liberty_table [lindex $tables 0]]
+        set row [expr {[llength [dict get $table index_1]] / 2}]
+        set column [expr {[llength [dict get $table index_2]] / 2}]
+        lappend delays [format %.4f [lindex [dict get $table rows] $row $column]]
+    }
+    return $delays
+}
+
+# the data that an edge passes to an output, as the latch group states it
+proc char::edge_source {cell latches pin name} {
+    if {[llength $latches] != 1} {error "$cell has an edge arc to $name and [llength $latches] latch groups"}
+    set latch [lindex $latches 0]
+    set data [lindex [liberty_attribute $latch data_in] 0]
+    set function [lindex [liberty_attribute $pin function] 0]
+    set states [dict get $latch arguments]
+    if {$function eq [lindex $states 0]} {return "+: $data"}
+    if {$function eq [lindex $states 1]} {return "-: $data"}
+    error "$cell: $name shows \"$function\", which is neither state of its latch"
+}
+
+proc char::largest {cell timing type {only ""}} {
+    set values {}
+    foreach kind [expr {$only eq "" ? {rise_constraint fall_constraint} : [list $only]}] {
+        foreach table [liberty_children $timing $kind] {
+            lappend values {*}[concat {*}[dict get [liberty_table $table] rows]]
+        }
+    }
+    if {[llength $values] == 0} {error "$cell: the $type arc has no constraint table"}
+    return [tcl::mathfunc::max {*}$values]
 }
 
 proc char::rewrite_specify {verilog library source} {

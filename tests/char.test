@@ -69,6 +69,32 @@ proc edge_values {args} {
 
 set bounds {0.9 1.15}
 
+# race run of four copies: two pulses storing 0, then two storing 1
+proc read_race {name} {
+    set text [char::read_log [case $name] [file join $::work none.err]]
+    set names {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend names rest_$k least_$k start_${k}_0 start_${k}_1
+    }
+    set starts {}
+    foreach value {0 0 1 1} {
+        lappend starts [dict create D $value D_b [expr {1 - $value}] CLK 0 CLK_b 1 IQ [expr {1 - $value}] IQN $value]
+    }
+    char::race_verdicts $::latch [char::values $text $names $name] $starts 0.0
+}
+
+# A judge whose cell works from each point's limit on; it counts its runs
+# and their trials.
+proc limit_judge {limits step trials} {
+    lappend ::judged [llength $trials]
+    return [lmap trial $trials {
+        lassign $trial point gap
+        expr {$gap >= [dict get $limits $point]}
+    }]
+}
+
+set latch [char::setup [char::read_config $config_path] cml_dlatch_r tt]
+
 # NGSPICE OUTPUT
 test char-log-good {a whole log gives every figure of its nine copies} -body {
     set values [read_run delay.out]
@@ -132,6 +158,26 @@ test char-run-no-ngspice {a machine without ngspice fails the run} -setup {
     set env(PATH) $path
 } -returnCodes error -match glob -result {ngspice did not run: *}
 
+test char-race-log-good {a race run gives a verdict for each of its copies} -body {
+    read_race race.out
+} -result {0 0 0 0}
+
+test char-race-log-missing {a race run that left no log fails} -body {
+    read_race race_absent.out
+} -returnCodes error -match glob -result {no ngspice output */race_absent.out}
+
+test char-race-log-garbled {a garbled value of a race run fails} -body {
+    read_race race_garbled.out
+} -returnCodes error -result {race_garbled.out: least_2 is "-3.43x8643e-01", no number}
+
+test char-race-log-measure-missing {a race run that lacks one measurement fails} -body {
+    read_race race_missing.out
+} -returnCodes error -result {race_missing.out has no value of least_3}
+
+test char-race-log-start {a copy that did not start at the levels of its state fails the run} -body {
+    read_race race_start.out
+} -returnCodes error -result {Q is 1.0200 V at the start of copy 1, below its lowest 1 (1.1500 V)}
+
 test char-run-bad-deck {a deck that ngspice rejects fails the run} -body {
     char::run_ngspice [file join $work bad_deck] bad_deck \
         "* bad deck\nx1 a b nosuchcell\n.control\nop\necho \"$char::end_marker\"\nquit\n.endc\n.end\n"
@@ -160,7 +206,97 @@ test char-pick-specify-middle {specify takes the middle entry of each table} -bo
     lsearch -inline $lines "*(A => Y)*"
 } -result {        (A => Y) = (0.0220, 0.0520);}
 
+test char-pick-widest {a pulse width is the longer of its two values, in either order} -body {
+    list [char::widest {{0 0.02} 1.2e-10 {1 0.02} 1.0e-10} {0 1} 0.02] [char::widest {{0 0.02} 1.0e-10 {1 0.02} 1.2e-10} {0 1} 0.02]
+} -result {1.2e-10 1.2e-10}
+
+test char-pick-specify-largest {a timing check takes the largest entry of its tables, in either table} -body {
+    set verilog [copy_case latch_marked.v]
+    char::rewrite_specify $verilog [char::read_liberty [case latch.lib]] cases_tt
+    set channel [open $verilog r]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [lsearch -inline $lines "*setuphold*"] [lsearch -inline $lines "*width*"]
+} -result {{        $setuphold(negedge CLK, D, 0.0650, 0.0340);} {        $width(posedge CLK, 0.1200);}}
+
+test char-pick-specify-edge {an edge arc of a latch names its data, with the output's polarity} -body {
+    set verilog [copy_case latch_marked.v]
+    char::rewrite_specify $verilog [char::read_liberty [case latch.lib]] cases_tt
+    set channel [open $verilog r]
+    set lines [split [read $channel] \n]
+    close $channel
+    lsearch -all -inline $lines "*posedge CLK =>*"
+} -result {{        (posedge CLK => (Q +: D)) = (0.1120, 0.1320);} {        (posedge CLK => (Q_b -: D)) = (0.1520, 0.1720);}}
+
+test char-pick-open-state {runs from the operating point alone start where the latch is open} -body {
+    char::open_state $latch
+} -result {D 0 D_b 1 CLK 1 CLK_b 0 IQ 0 IQN 1}
+
+test char-pick-open-state-none {a cell that holds in every state fails the pick} -body {
+    char::open_state [dict create cell held latch {states {IQ IQN} enable CLK data_in D} \
+        states {{D 0 CLK 0 IQ 0 IQN 1} {D 1 CLK 0 IQ 1 IQN 0}}]
+} -returnCodes error -result {held holds in every state}
+
+# BISECTION
+test char-bisect-limit {six steps end on the working end of a bracket a sixty-fourth as wide} -setup {
+    set judged {}
+} -body {
+    list [char::bisect {a {0.0 64.0}} 6 {limit_judge {a 20.5}}] $judged
+} -result {{a 21.0} {3 1 1 1 1 1}}
+
+test char-bisect-points {every point of a table shares each step's run} -setup {
+    set judged {}
+} -body {
+    list [char::bisect {a {0.0 64.0} b {0.0 64.0}} 6 {limit_judge {a 20.5 b 63.5}}] $judged
+} -result {{a 21.0 b 64.0} {6 2 2 2 2 2}}
+
+test char-bisect-limit-at-end {a limit just inside the working end is found} -setup {
+    set judged {}
+} -body {
+    char::bisect {a {0.0 64.0}} 6 {limit_judge {a 64.0}}
+} -result {a 64.0}
+
+test char-bisect-both-work {a bracket whose ends both work fails} -setup {
+    set judged {}
+} -body {
+    char::bisect {a {0.0 64.0}} 6 {limit_judge {a -0.5}}
+} -returnCodes error -result {at a the cell works at both ends of its bracket, 0.0 s and 64.0 s}
+
+test char-bisect-both-fail {a bracket whose ends both fail fails} -setup {
+    set judged {}
+} -body {
+    char::bisect {a {0.0 64.0}} 6 {limit_judge {a 64.5}}
+} -returnCodes error -result {at a the cell fails at both ends of its bracket, 0.0 s and 64.0 s}
+
+test char-bisect-reversed {a bracket that works only at its failing end fails} -body {
+    char::bisect {a {0.0 64.0}} 6 {apply {{step trials} {lmap trial $trials {expr {[lindex $trial 1] < 32}}}}}
+} -returnCodes error -result {at a the cell works at 0.0 s and fails at 64.0 s, the wrong way round}
+
+test char-bisect-short {a run that gives too few verdicts fails} -body {
+    char::bisect {a {0.0 64.0}} 6 {apply {{step trials} {list 0 1}}}
+} -returnCodes error -result {step 1 of the bisection gave 2 verdicts for 3 trials}
+
+test char-bisect-garbled {a verdict that is no verdict fails} -body {
+    char::bisect {a {0.0 64.0}} 6 {apply {{step trials} {list 0 1 yes}}}
+} -returnCodes error -result {step 1 of the bisection gave the verdict "yes"}
+
 # LIMITS
+test char-limit-stored-inside {a store just inside its share of the swing works} -body {
+    list [char::stored -0.35 [expr {0.5 * 0.35 + 1e-6}] 0.5] [char::stored -0.35 1e-6 0.0]
+} -result {1 1}
+
+test char-limit-stored-past {a store just past its share of the swing fails} -body {
+    list [char::stored -0.35 [expr {0.5 * 0.35 - 1e-6}] 0.5] [char::stored -0.35 -1e-6 0.0]
+} -result {0 0}
+
+test char-limit-rest-inside {a state whose power moves by just under its share has settled} -body {
+    char::check_rest cml_dlatch_r D 2.43e-4 [expr {2.43e-4 * (1 - 0.99 * $char::settled_share)}]
+} -result 2.43e-4
+
+test char-limit-rest-past {a state whose power moves by just over its share has not settled} -body {
+    char::check_rest cml_dlatch_r D 2.43e-4 [expr {2.43e-4 * (1 - 1.01 * $char::settled_share)}]
+} -returnCodes error -match glob -result {cml_dlatch_r has not settled at D: *}
+
 test char-limit-edge-good {a clean edge gives its delay and slew} -body {
     char::edge_figures [edge_values] 0 Y rise $bounds
 } -result {3e-11 6e-11}
@@ -262,14 +398,68 @@ test char-config-states {pairs keep the states that legal allows} -body {
 } -result {{A 0 A_b 1} {A 1 A_b 0}}
 
 test char-config-side-states {an arc with two side states fails} -body {
-    set setup [dict create pairs {} functions {Y A&B|A&C} \
+    set setup [dict create pairs {} functions {Y A&B|A&C} latch {} \
         states {{A 0 B 1 C 0} {A 0 B 0 C 1} {A 0 B 0 C 0} {A 1 B 1 C 0}}]
-    char::arc_start $setup A Y rise
+    char::arc_start $setup A Y rise rise
 } -returnCodes error -result {Y switches with A from 2 side states; the characteriser takes one}
 
 test char-config-no-arc {an arc that its function never shows fails} -body {
-    char::arc_start [dict create pairs {} functions {Y B} states {{A 0 B 1}}] A Y rise
-} -returnCodes error -result {no edge of A switches Y}
+    char::arc_start [dict create pairs {} functions {Y B} latch {} states {{A 0 B 1}}] A Y rise rise
+} -returnCodes error -result {no rise of A makes Y rise}
+
+test char-config-latch-states {a latch stores D while CLK is high and either value while it is low} -body {
+    lmap state [dict get $latch states] {char::when_text $latch $state}
+} -result {!D&D_b&!CLK&CLK_b&!Q !D&D_b&!CLK&CLK_b&Q !D&D_b&CLK&!CLK_b&!Q D&!D_b&!CLK&CLK_b&!Q D&!D_b&!CLK&CLK_b&Q D&!D_b&CLK&!CLK_b&Q}
+
+test char-config-latch-arc {a rising CLK makes Q rise from one held state} -body {
+    char::arc_start $latch CLK Q rise rise
+} -result {D 1 D_b 0 CLK 0 CLK_b 1 IQ 0 IQN 1}
+
+test char-config-latch-open-arc {D moves Q only while the latch is open} -body {
+    char::arc_start $latch D Q_b rise fall
+} -result {D 0 D_b 1 CLK 1 CLK_b 0 IQ 0 IQN 1}
+
+test char-config-non-unate {a combinational arc that is non_unate has no edge of its related pin} -body {
+    char::related_edge combinational non_unate rise
+} -returnCodes error -result {a combinational arc that is non_unate has no edge of its related pin}
+
+test char-config-hold-lines {a held copy starts from the levels of the leakage run, or else from its bounds} -body {
+    set state {D 1 D_b 0 CLK 0 CLK_b 1 IQ 0 IQN 1}
+    set rested [dict replace $latch rest [dict create D&!D_b&!CLK&CLK_b&!Q {Q 0.8536 Q_b 1.1946}]]
+    list [char::hold_lines $rested 3 $state] [char::hold_lines $latch 3 $state] \
+        [char::hold_lines $latch 3 {D 1 D_b 0 CLK 1 CLK_b 0 IQ 1 IQN 0}]
+} -result {{{.ic v(x3.d_q)=0.8536} {.ic v(x3.d_q_b)=1.1946}} {{.ic v(x3.d_q)=0.8999999999999999} {.ic v(x3.d_q_b)=1.15}} {}}
+
+test char-config-data-race {D's rise stores 1 if it comes before CLK's fall and keeps 0 after it} -body {
+    set race [char::data_race $latch CLK D fall rise]
+    list [dict get $race start] [dict get $race setup] [dict get $race hold]
+} -result {{D 0 D_b 1 CLK 1 CLK_b 0 IQ 0 IQN 1} 1 0}
+
+test char-config-data-race-closed {a race with no open state fails} -body {
+    char::data_race $latch CLK D rise rise
+} -returnCodes error -result {0 open states let D rise before CLK closes the latch; the characteriser takes one}
+
+test char-config-data-race-even {a race whose two orders store the same value fails} -body {
+    set even [dict replace $latch latch {states {IQ IQN} enable CLK data_in D|!D}]
+    dict set even states [char::stored_states [char::legal_states {D D_b CLK CLK_b} [dict get $latch pairs]] [dict get $even latch]]
+    char::data_race $even CLK D fall rise
+} -returnCodes error -result {the order of D rise and CLK fall makes no difference to the latch}
+
+test char-config-pulse-races {a high pulse of CLK must store either value that differs from the held one} -body {
+    lmap race [char::pulse_races $latch CLK] {list [dict get $race first] [dict get $race value]}
+} -result {{rise 0} {rise 1}}
+
+test char-config-pulse-races-none {a latch that no pulse changes fails} -body {
+    set still [dict replace $latch latch {states {IQ IQN} enable CLK&!CLK data_in D}]
+    dict set still states [char::stored_states [char::legal_states {D D_b CLK CLK_b} [dict get $latch pairs]] [dict get $still latch]]
+    char::pulse_races $still CLK
+} -returnCodes error -result {no pulse of CLK changes what the latch holds}
+
+test char-config-wave-pulse {a pulse shorter than its edges stops halfway} -body {
+    set setup [dict create drive {CLK {0.0 1.0}}]
+    set duration [char::ramp_duration 0.06]
+    char::wave $setup CLK 0 [list {0.5e-9 0.06} [list [expr {0.5e-9 + $duration / 2}] 0.06]]
+} -result {pwl(0 0 4.500000e-10 0 5.000000e-10 0.5 5.500000e-10 0.5 6.000000e-10 0)}
 
 test char-lef-size {a LEF without SIZE fails} -body {
     char::read_lef [case no_size.lef] cml_buf_x1
@@ -304,7 +494,7 @@ test char-assemble-missing {a cell that was not characterised fails the library}
 test char-assemble-stale {a group characterised at other conditions fails the library} -setup {
     set folder [file join $work stale]
     set config [char::read_config $config_path]
-    foreach cell {cml_bias cml_buf_x1} {
+    foreach cell [dict get $config library cells] {
         write_text [file join $folder $cell ss $cell.lib] \
             "[char::fragment_title $cell ss [char::corner $config tt]]\n  cell ($cell) \{\n  \}\n"
     }

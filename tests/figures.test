@@ -32,19 +32,19 @@ test agree-zero {a zero hand value is no comparison} -body {
 } -returnCodes error -result {nothing to compare with}
 
 # RUNS
-proc bench {name args} {
-    exec signoff sim $::config $name {*}$args > [file join $::scratch $name.txt] 2>@1
+# The bench runs that make leaves under build/benches, from the extracted
+# netlists (layout) and from the schematics; reruns work on copies.
+proc bench {name {netlist layout}} {
+    set source [file join $::root build benches $netlist $name]
+    set wheres [lsort [glob -nocomplain -tails -type d -directory $source *]]
+    if {[llength $wheres] == 0} {error "$name: no $netlist runs in $source"}
     set runs [dict create]
-    set wheres [lsort [glob -nocomplain -tails -type d -directory [file join $::root build signoff abba_latch.sim.$name spec $name] *]]
-    if {[llength $wheres] == 0} {error "$name: no runs"}
-    foreach corner $wheres {
-        set folder [file join $::root build signoff abba_latch.sim.$name spec $name $corner]
-        dict set runs $corner [figures::read_log [file join $folder run.log]]
-        file delete -force [file join $::scratch $name$args $corner]
-        file mkdir [file join $::scratch $name$args]
-        file copy $folder [file join $::scratch $name$args $corner]
-        file copy -force [file join $::root build signoff abba_latch.sim.$name spice .spiceinit] \
-            [file join $::scratch $name$args $corner .spiceinit]
+    foreach where $wheres {
+        dict set runs $where [figures::read_log [file join $source $where run.log]]
+        if {$netlist eq "layout"} {
+            file mkdir [file join $::scratch $name]
+            file copy [file join $source $where] [file join $::scratch $name $where]
+        }
     }
     return $runs
 }
@@ -57,8 +57,8 @@ set bias [bench bias]
 set buffer [bench buffer]
 set rail [bench rail]
 set latch [bench latch]
-set bias_schematic [bench bias --schematic]
-set buffer_schematic [bench buffer --schematic]
+set bias_schematic [bench bias schematic]
+set buffer_schematic [bench buffer schematic]
 
 # KIT AND DESIGN VALUES
 proc read_file {path} {
