@@ -28,9 +28,11 @@ all: views install report
 
 views: $(NETLISTS) $(GDS) $(BUILT_LEF) $(EXTRACTED) $(BUILT_LIB)
 
+# Copies only what changed, so an unchanged LEF does not make the
+# characterisation that reads it stale.
 install: views
-	cp $(BUILT_LEF) lef/
-	cp $(BUILT_LIB) lib/
+	@for file in $(BUILT_LEF); do cmp -s $$file lef/$$(basename $$file) || cp -v $$file lef/; done
+	@for file in $(BUILT_LIB); do cmp -s $$file lib/$$(basename $$file) || cp -v $$file lib/; done
 	for cell in $(TIMED_CELLS); do tclsh char/specify.tcl lib/abba_latch_tt.lib verilog/$$cell.v; done
 
 # SCHEMATICS

@@ -49,7 +49,7 @@ First review
      - Full setup and hold tables would take 52 minutes on 2 cores.
      - high
      - One deck per table holds every point as its own copy; 2 by 2 constraint tables; six bisection steps.
-     - char/ builds one deck per table; budgets are measured with the latch in step 2.
+     - char/ builds one deck per table and finds setup, hold and pulse width in six bisection steps: 29 runs and about 454 s of CPU per corner for the latch, 38 runs and 520 s for the library. A clean-clone CI took 832 s on 2 cores (doc/budget.md).
    * - 8
      - An area-only wire-capacitance estimate is 5 to 20 times low and cannot catch a factor of 2.
      - medium

@@ -1,0 +1,22 @@
+# Budgets
+
+The plan set its budgets before any cell existed, with a guessed 2.3 s for one transient of a latch. These are the figures measured once cml_dlatch_r existed, each with the run that gave it. Times are on this machine (8 cores; the CI figures restrict the run to 2 cores with `taskset -c 0,1`).
+
+## One transient of the extracted latch
+
+One copy of the extracted cml_dlatch_r with its cml_bias fixture, a 2.3 ns transient with a 2 ps maximum step (the length of a delay run), took 1.55 s wall and 1.52 s of CPU on a quiet machine and up to 2.7 s under load. About 0.6 to 0.75 s of that is ngspice's start-up and operating point. The latch bench (5 ns, 1 ps step, with a cml_buf_x1 load) takes 7.3 to 8.2 s. Both are `ngspice -b` runs of the decks in build/char and build/benches, timed with `/usr/bin/time` on 2026-12-19. The budget of 5 s per transient holds for the characterisation runs.
+
+## Characterisation per corner
+
+| Cell | ngspice runs | CPU time | What the runs are |
+|---|---|---|---|
+| cml_bias | 2 | about 1.5 s | leakage, bias-pin capacitance |
+| cml_buf_x1 | 7 | about 60 s | leakage, pin capacitance, bias pins, 4 timing decks of 9 copies |
+| cml_dlatch_r | 29 | about 454 s | leakage, capacitances, 8 timing decks, setup and hold by six bisection steps each, pulse width |
+| library | 38 | about 520 s | |
+
+These come from `tclsh char/characterise.tcl signoff/abba_latch.toml CELL CORNER build/char` at tt and at ss, on 2026-12-19 (the two corners took the same time within a few seconds). Both CI corners need about 1,040 s of CPU, so 2 cores take about 9 minutes, and the two latch jobs, which run side by side, set the wall time. The plan expected about 35 runs per latch and corner and 15 minutes on 2 cores; the multi-copy decks keep the latch at 29 runs.
+
+## Whole CI
+
+`.ci/run` on a fresh clone of commit b98c476, with a copy of the specification beside it, an empty HOME and `taskset -c 0,1`, took 832 s (13 min 52 s) of wall time on 2 cores and 23 min 44 s of CPU, on 2026-12-19. Of that, the build of all views and the characterisation take about 9 minutes, the project's tests about 1 minute, and `signoff run` about 3 minutes (drc, logic, arcs and spec are the long checks). The plan's 60 minutes on 2 cores holds with margin; it will shrink as cells are added, since the latch's characterisation is the largest part and every latch variant adds about 8 minutes of CPU per corner.
