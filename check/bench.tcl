@@ -26,8 +26,6 @@ namespace eval independent {
     # STIMULUS AND RUN
     variable ramp 30e-12
     variable longest_step 1e-12
-    variable end_marker "independent run complete"
-    variable error_pattern {(?i)\merror\M|\mfatal\M|aborted|timestep too small|no such vector|unable to open|unknown subckt|could not find|cannot|can't}
 
     # LEVELS
     # An output has settled when it moves by no more than this share of its
@@ -56,17 +54,7 @@ proc independent::bench_of {config_path cell} {
 }
 
 proc independent::subcircuit_ports {path cell} {
-    if {![file isfile $path]} {error "no netlist $path (run signoff extract)"}
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
-            return [regexp -all -inline {\S+} $ports]
-        }
-    }
-    error "$path has no .subckt $cell"
+    return [char::subcircuit_ports $path $cell]
 }
 
 # DECKS
@@ -135,7 +123,6 @@ proc independent::deck {config cell load waves} {
     variable corner_name
     variable netlists
     variable longest_step
-    variable end_marker
     variable driver_pins
     set bench [dict get $benches $cell]
     set corner [char::corner $config $corner_name]
@@ -173,53 +160,15 @@ proc independent::deck {config cell load waves} {
     set vectors [lmap pin [list $related [lindex [dict get $bench output] 0]] {string cat v( [string tolower $pin] )}]
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran [format %.3e $longest_step] [format %.6e [dict get $bench end]] 0 [format %.3e $longest_step]" \
-        "wrdata $waves [join $vectors]" "echo \"$end_marker\"" "quit" ".endc" ".end"
+        "wrdata $waves [join $vectors]" "echo \"$char::end_marker\"" "quit" ".endc" ".end"
     return [list "[join $lines \n]\n" $vectors]
 }
 
 # RUNS
-# one emptied folder per run
+# The characteriser's runner: one emptied folder per run, the kit's
+# start-up file, and a refused output on any ngspice error.
 proc independent::run {folder name deck} {
-    global env
-    variable end_marker
-    variable error_pattern
-    if {![info exists env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
-    set init [file join $env(PDK_ROOT) $char::kit libs.tech ngspice .spiceinit]
-    if {![file isfile $init]} {error "no $init"}
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-    file copy $init $folder
-
-    # ngspice
-    set env(PDK) $char::kit
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b $name.sp > $name.out 2> $name.err} message options]
-    } finally {
-        cd $here
-    }
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {error "ngspice did not run: $message"}
-
-    # output
-    set text ""
-    foreach suffix {out err} {
-        set path [file join $folder $name.$suffix]
-        if {![file isfile $path]} {error "ngspice left no $path"}
-        set channel [open $path r]
-        append text [read $channel] \n
-        close $channel
-    }
-    foreach line [split $text \n] {
-        if {[regexp $error_pattern $line]} {error "ngspice: [string trim $line]; see [file join $folder $name.out]"}
-    }
-    if {$status} {error "ngspice failed: $message; see [file join $folder $name.out]"}
-    if {[lsearch -exact [lmap line [split $text \n] {string trim $line}] $end_marker] < 0} {
-        error "ngspice stopped before the end of its run; see [file join $folder $name.out]"
-    }
+    char::run_ngspice $folder $name $deck
 }
 
 # MEASUREMENT

@@ -318,12 +318,12 @@ test independent-run-no-kit {a kit root without the kit fails the run} -setup {
     independent::run [file join $work no_kit] no_kit "* nothing\n.end\n"
 } -cleanup {
     set env(PDK_ROOT) $kit_root
-} -returnCodes error -match glob -result {no */nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
+} -returnCodes error -match glob -result {cannot read */nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
 
 test independent-run-bad-deck {a deck that ngspice rejects fails the run} -body {
     independent::run [file join $work bad_deck] bad_deck \
-        "* bad deck\nx1 a b nosuchcell\n.control\nop\necho \"$independent::end_marker\"\nquit\n.endc\n.end\n"
-} -returnCodes error -match glob -result {ngspice: *nosuchcell*}
+        "* bad deck\nx1 a b nosuchcell\n.control\nop\necho \"$char::end_marker\"\nquit\n.endc\n.end\n"
+} -returnCodes error -match glob -result {ngspice failed: *nosuchcell*}
 
 test independent-run-no-end {a run that stops before its end marker fails} -body {
     independent::run [file join $work no_end] no_end "* no end\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
@@ -340,7 +340,7 @@ test independent-run-buffer {the buffer's own run gives a delay, a swing between
 
 test independent-netlist-missing {a cell without its extracted netlist fails} -body {
     independent::subcircuit_ports [case absent.spice] cml_buf_x1
-} -returnCodes error -match glob -result {no netlist */absent.spice (run signoff extract)}
+} -returnCodes error -match glob -result {cannot read netlist */absent.spice: no such file (run signoff extract)}
 
 # PROGRAM
 test independent-program-no-cells {a Liberty without the cells fails every row and the program} -body {
