@@ -93,7 +93,7 @@ Each case was run with the shortest simulation that shows it, where its part exi
    * - 1
      - The VBP replica at a full tail's current would make cml_bias draw over 400 uA in standby, more than two sleeping latches save.
      - high
-     - The VBP replica will run at a tenth of a tail's current. The bench reports cml_bias's own supply current beside IREF, and the study charges the VBP part to the PMOS-load latches. The VBN part draws 20 uA of IREF and 20 uA in its follower.
+     - The VBP replica runs at a fraction of a tail's current. A schematic-level ngspice run of one replica and one load with an ideal amplifier (not kept in the repository) showed that a tenth, with a replica a tenth of the load's width (0.2 um), sets the load's drop 43% off at tt from narrow-width effects, so the replica will be whole load fingers at a fifth of the current. The bench reports cml_bias's own supply current beside IREF, and the study charges the VBP part to the PMOS-load latches. The VBN part draws 20 uA of IREF and 20 uA in its follower.
      - Row bias_supply (at most 25 uA besides IREF). VBP part: step 3 (pending: plan:bias:vbp).
    * - 2
      - The Verilog model of a sleep latch ends its x on the first CLK pulse after STBY falls, before the tail has its current.

@@ -1,4 +1,3 @@
-"""Adds EXTBlock (111/0) to the rppd cells of a GDS written by Magic."""
 import sys
 
 import klayout.db as db
@@ -9,6 +8,8 @@ EXTBLOCK = (111, 0)
 GROW_UM = 0.18
 
 
+# Magic leaves EXTBlock out of the rppd it writes. It covers the resistor's
+# poly grown by 0.18 um, as the kit's Magic output style would draw it.
 def add_extblock(path):
     layout = db.Layout()
     layout.read(path)

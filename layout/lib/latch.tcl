@@ -1,10 +1,10 @@
-# D latch generator. A cell script sets cell, columns, track_pattern and
-# load, then sources this file.
 source [file join [file dirname [file normalize [info script]]] cell.tcl]
 source [file join [file dirname [file normalize [info script]]] rows.tcl]
 source [file join [file dirname [file normalize [info script]]] parts.tcl]
 
 # PARAMETERS
+# The cell script sets cell, columns, track_pattern and load before it
+# sources this file.
 set tail_pattern DTTTTTTTTTTD
 set pair_pattern DABBAABBAD
 set track [list pattern $track_pattern gate_a D gate_b D_b drain_a Q_b drain_b Q source ts]

@@ -10,7 +10,7 @@ Every cell is a LEF block on one template (15.12 um high, 0.48 um column grid), 
 |---|---|---|
 | cml_bias | VBN from IREF (20 uA), for every tail | built |
 | cml_buf_x1 | Y = A | built |
-| cml_dlatch_r | Q = D while CLK is high, rppd loads | built; Liberty arcs in progress |
+| cml_dlatch_r | Q = D while CLK is high, rppd loads | built |
 
 The remaining cells of the architecture are listed in signoff/pending with the step that builds them.
 
