@@ -1,7 +1,7 @@
 namespace eval independent {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach part {settings config spice} {
+foreach part {settings config spice liberty} {
     source [file join $independent::root char $part.tcl]
 }
 source [file join $independent::root report figures.tcl]

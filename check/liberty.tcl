@@ -15,127 +15,26 @@ namespace eval independent {
     variable capacitance_units {ff 1e-15 pf 1e-12}
 }
 
-# TOKENS
-# A token is {text line}. Comments become blanks, so lines keep their
-# numbers.
-proc independent::liberty_tokens {text path} {
-    set start [string first "/*" $text]
-    while {$start >= 0} {
-        set end [string first "*/" $text [expr {$start + 2}]]
-        if {$end < 0} {error "$path: a comment has no end"}
-        set blank [regsub -all {[^\n]} [string range $text $start $end+1] " "]
-        set text [string replace $text $start $end+1 $blank]
-        set start [string first "/*" $text $end]
-    }
-    set tokens {}
-    set line 1
-    set next 0
-    foreach range [regexp -all -inline -indices {"[^"\n]*"|[^\s{}();:,"\\]+|[{}();:,]|\\\n|\S} $text] {
-        lassign $range first last
-        incr line [regexp -all \n [string range $text $next $first-1]]
-        set next [expr {$last + 1}]
-        set token [string range $text $first $last]
-        if {$token eq "\\\n"} {
-            incr line
-        } elseif {[regexp {^("[^"]*"|[^\s{}();:,"\\]+|[{}();:,])$} $token]} {
-            lappend tokens [list $token $line]
-        } else {
-            error "$path: unreadable Liberty at line $line"
-        }
-    }
-    return $tokens
-}
-
-# STATEMENTS
-# A statement is {: name value}, {( name arguments} or
-# {group kind arguments statements}.
-proc independent::read_liberty {path} {
-    if {![file isfile $path]} {error "no Liberty $path"}
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set tokens [liberty_tokens $text $path]
-    set at 0
-    set statements [liberty_statements $tokens at $path]
-    if {$at < [llength $tokens]} {error "$path: unreadable Liberty at line [lindex $tokens $at 1]"}
-    if {[llength $statements] != 1 || [lrange [lindex $statements 0] 0 1] ne {group library}} {
-        error "$path holds no single library group"
-    }
-    return [lindex $statements 0]
-}
-
-proc independent::liberty_expect {tokens at wanted path} {
-    if {$at >= [llength $tokens]} {error "$path: the Liberty ends where $wanted should stand"}
-    lassign [lindex $tokens $at] token line
-    if {$token ne $wanted} {error "$path: unreadable Liberty at line $line, where $wanted should stand"}
-}
-
-proc independent::liberty_word {tokens at path} {
-    if {$at >= [llength $tokens]} {error "$path: the Liberty ends inside a statement"}
-    lassign [lindex $tokens $at] token line
-    if {$token in {"\{" "\}" ( ) ; : ,}} {error "$path: unreadable Liberty at line $line"}
-    return [string trim $token \"]
-}
-
-proc independent::liberty_statements {tokens atName path} {
-    upvar 1 $atName at
-    set statements {}
-    while {$at < [llength $tokens] && [lindex $tokens $at 0] ne "\}"} {
-        lassign [lindex $tokens $at] name line
-        if {![regexp {^[A-Za-z_]\w*$} $name]} {error "$path: unreadable Liberty at line $line"}
-        incr at
-        if {[lindex $tokens $at 0] eq ":"} {
-            set value [liberty_word $tokens [incr at] $path]
-            liberty_expect $tokens [incr at] ";" $path
-            incr at
-            lappend statements [list : $name $value]
-            continue
-        }
-
-        # arguments
-        liberty_expect $tokens $at "(" $path
-        incr at
-        set arguments {}
-        while {$at < [llength $tokens] && [lindex $tokens $at 0] ne ")"} {
-            lappend arguments [liberty_word $tokens $at $path]
-            incr at
-            if {[lindex $tokens $at 0] eq ","} {incr at}
-        }
-        liberty_expect $tokens $at ")" $path
-        incr at
-
-        # group or complex attribute
-        if {[lindex $tokens $at 0] eq "\{"} {
-            incr at
-            set inner [liberty_statements $tokens at $path]
-            liberty_expect $tokens $at "\}" $path
-            incr at
-            lappend statements [list group $name $arguments $inner]
-        } else {
-            liberty_expect $tokens $at ";" $path
-            incr at
-            lappend statements [list ( $name $arguments]
-        }
-    }
-    return $statements
-}
-
 # LOOK-UP
+# The characteriser's reader parses the file; a group is its dict of
+# kind, arguments, attributes and groups. The look-up below is the
+# bench's own.
+proc independent::read_liberty {path} {
+    return [char::read_liberty $path]
+}
+
 proc independent::group_name {group} {
-    return "[lindex $group 1] ([join [lindex $group 2] {, }])"
+    return "[dict get $group kind] ([join [dict get $group arguments] {, }])"
 }
 
 proc independent::groups {group kind} {
-    return [lmap statement [lindex $group 3] {
-        if {[lrange $statement 0 1] ne [list group $kind]} continue
-        set statement
-    }]
+    return [char::liberty_children $group $kind]
 }
 
 # With a name, only groups of that name count.
 proc independent::one_group {group kind {name ""}} {
     set found [lmap child [groups $group $kind] {
-        if {$name ne "" && [lindex $child 2 0] ne $name} continue
+        if {$name ne "" && [lindex [dict get $child arguments] 0] ne $name} continue
         set child
     }]
     set wanted [expr {$name eq "" ? $kind : "$kind ($name)"}]
@@ -144,19 +43,24 @@ proc independent::one_group {group kind {name ""}} {
     return [lindex $found 0]
 }
 
+# A simple attribute (kind :) gives its one value, a complex one (kind ()
+# its argument list.
 proc independent::attribute {group name {kind :}} {
-    set found [lmap statement [lindex $group 3] {
-        if {[lrange $statement 0 1] ne [list $kind $name]} continue
-        lindex $statement 2
+    set found [lmap {key values} [dict get $group attributes] {
+        if {$key ne $name} continue
+        set values
     }]
     if {[llength $found] == 0} {error "[group_name $group] has no $name"}
     if {[llength $found] > 1} {error "[group_name $group] has [llength $found] of $name"}
-    return [lindex $found 0]
+    set values [lindex $found 0]
+    if {$kind eq "("} {return $values}
+    if {[llength $values] != 1} {error "[group_name $group]: $name has [llength $values] values"}
+    return [lindex $values 0]
 }
 
 proc independent::has_attribute {group name kind} {
-    foreach statement [lindex $group 3] {
-        if {[lrange $statement 0 1] eq [list $kind $name]} {return 1}
+    foreach {key values} [dict get $group attributes] {
+        if {$key eq $name} {return 1}
     }
     return 0
 }
@@ -222,7 +126,7 @@ proc independent::timing_table {library cell pin related type table} {
     set where "$table of $cell $related to $pin"
 
     # template
-    set template [one_group $library lu_table_template [lindex $table_group 2 0]]
+    set template [one_group $library lu_table_template [lindex [dict get $table_group arguments] 0]]
     if {[attribute $template variable_1] ne "input_net_transition" || [attribute $template variable_2] ne "total_output_net_capacitance"} {
         error "$where: [group_name $template] is not indexed by input slew, then load"
     }

@@ -166,7 +166,7 @@ test independent-liberty-arc-type {the arc of the stated type is taken beside an
 
 test independent-liberty-missing {a missing Liberty fails} -body {
     independent::read_liberty [case absent.lib]
-} -returnCodes error -match glob -result {no Liberty */absent.lib}
+} -returnCodes error -match glob -result {cannot read Liberty */absent.lib: no such file}
 
 test independent-liberty-garbled {a statement without its semicolon fails} -body {
     independent::read_liberty [case garbled.lib]
@@ -174,7 +174,7 @@ test independent-liberty-garbled {a statement without its semicolon fails} -body
 
 test independent-liberty-open-comment {a comment without its end fails} -body {
     independent::read_liberty [case open_comment.lib]
-} -returnCodes error -match glob -result {*open_comment.lib: a comment has no end}
+} -returnCodes error -match glob -result {*open_comment.lib: a comment at line * has no end}
 
 test independent-liberty-no-cell {a missing cell fails} -body {
     independent::timing_table [table table.lib] cml_nothing Y A combinational cell_rise
