@@ -9,8 +9,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 CONFIGS := signoff/abba_latch.toml
 LIBRARY := signoff/abba_latch.toml
-CELLS := cml_bias cml_buf_x1 cml_dlatch_r
-TIMED_CELLS := cml_buf_x1 cml_dlatch_r
+CELLS := cml_bias cml_buf_x1 cml_dlatch_r cml_dlatch_p
+TIMED_CELLS := cml_buf_x1 cml_dlatch_r cml_dlatch_p
 CORNERS := tt ss
 LAYOUT_LIB := tech/template.tcl $(wildcard layout/lib/*.tcl layout/lib/*.py)
 
@@ -19,9 +19,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
-BENCHES := bias buffer latch rail
+BENCHES := bias buffer latch latch_p rail
 
-.PHONY: all views install report test unit signoff clean
+.PHONY: all views install report corners test unit signoff clean
 
 # BUILD AND INSTALL
 all: views install report
@@ -71,16 +71,30 @@ define simulate
 	@touch $@
 endef
 
-build/benches/layout/%.done: benches/%.sp $(EXTRACTED) $(LIBRARY) build/template.spice
+build/benches/layout/%.done: benches/%.sp $(wildcard benches/*.inc) $(EXTRACTED) $(LIBRARY) build/template.spice
 	$(call simulate,)
 
 build/benches/schematic/%.done: build/benches/layout/%.done $(NETLISTS)
 	$(call simulate,--schematic)
 
 # REPORT TABLES
+RUN_TEXT = on tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)
+
 report: install $(BENCH_RUNS)
 	tclsh report/datasheet.tcl doc/datasheet.md build/benches/layout lef \
-	    "\`signoff sim $(LIBRARY) BENCH\` on tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
+	    "\`signoff sim $(LIBRARY) BENCH\` $(RUN_TEXT)"
+	tclsh report/study.tcl doc/report.md build/benches/layout $(LIBRARY) \
+	    "\`signoff sim $(LIBRARY) BENCH\` $(RUN_TEXT)"
+
+# CORNERS BEYOND CI
+# The command exits 1 when a row fails that signoff/pending does not list;
+# the table is written either way so that it shows the row.
+corners: views build/template.spice
+	@mkdir -p build
+	signoff run benches/corners.toml --only spec > build/corners.txt 2>&1; status=$$?; \
+	tail -3 build/corners.txt; \
+	tclsh report/corners.tcl doc/corners.md build/signoff/corners \
+	    "\`signoff run benches/corners.toml --only spec\` $(RUN_TEXT)" && exit $$status
 
 # CHARACTERISATION
 CHAR := $(wildcard char/*.tcl) $(LIBRARY) signoff/abba_latch.limits.toml
@@ -107,6 +121,7 @@ test:
 unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS)
 	tclsh tests/template.test
 	tclsh tests/report.test
+	tclsh tests/study.test
 	tclsh tests/char.test
 	tclsh tests/figures.test
 	tclsh tests/independent.test

@@ -1,7 +1,6 @@
 * cml_buf_x1 between a driver and a load of its own kind
 xbias iref vbn vbp stby vdd vss cml_bias
 iref vdd iref 20u
-rvbp vbp 0 1g
 vstby stby 0 0
 xdrv in in_b a a_b vbn vbp stby vdd vss cml_buf_x1
 xdut a a_b y y_b vbn vbp stby vdut vss cml_buf_x1

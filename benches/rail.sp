@@ -4,7 +4,6 @@
 
 xbias iref vbn vbp stby vdd vss cml_bias
 iref vdd iref 20u
-rvbp vbp 0 1g
 vdd vdd 0 {vdd}
 vss vss 0 0
 vstby stby 0 0

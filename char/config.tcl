@@ -403,6 +403,18 @@ proc char::setup {config cell corner_name} {
             if {[string trim $line] eq ""} continue
             string trim $line
         }]
+    } else {
+        # The characteriser drives the cell's own supplies, so a fixture
+        # source on the net that the cell's supply takes would short it.
+        set supply_nets [lmap port $ports net $nets {
+            if {![dict exists $supplies $port]} continue
+            set net
+        }]
+        set fixture [lmap line $fixture {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string match -nocase v* [lindex $words 0]] && [string tolower [lindex $words 1]] in $supply_nets} continue
+            set line
+        }]
     }
 
     # netlists of fixture cells

@@ -237,16 +237,23 @@ proc char::edge_figures {values k pin output_edge bounds} {
 # One run holds the whole table, a copy of the cell and its fixture for
 # each point. Loads sit on every output, and a pin's partner in legal moves
 # the other way.
+proc char::settle_time {setup} {
+    variable settle
+    variable settle_by_cell
+    set cell [dict get $setup cell]
+    if {[dict exists $settle_by_cell $cell]} {return [dict get $settle_by_cell $cell]}
+    return $settle
+}
+
 proc char::delay_tables {setup arc output_edge folder} {
     variable slews
     variable loads
-    variable settle
     variable longest_step
     lassign $arc kind related pin sense
     set edge [related_edge $kind $sense $output_edge]
     set state [arc_start $setup $related $pin $edge $output_edge]
     set middle [edge_middle $slews]
-    set end [expr {2 * $middle + $settle}]
+    set end [expr {2 * $middle + [settle_time $setup]}]
     set level [input_threshold $setup $related]
 
     # one copy per point

@@ -5,7 +5,9 @@ namespace eval independent {
     # The measured edge starts at edge, the output's low level is read at
     # track, in tracking, and its high one at end. Both edges rise. The
     # latch starts in tracking, since the operating point of a holding
-    # latch settles at its balance; D turns against Q while it holds.
+    # latch settles at its balance; D turns against Q while it holds. The
+    # PMOS-load latch's low level settles more slowly, so it holds for
+    # longer before the edge.
     variable benches {
         cml_buf_x1 {
             related {A A_b} output {Y Y_b} timing combinational table cell_rise
@@ -16,6 +18,11 @@ namespace eval independent {
             related {CLK CLK_b} output {Q Q_b} timing rising_edge table cell_rise
             drive {0 1 0.5e-9 0 1.8e-9 1} sources {{D D_b} {0 0 1.0e-9 1}}
             edge 1.8e-9 track 0.5e-9 end 3.0e-9
+        }
+        cml_dlatch_p {
+            related {CLK CLK_b} output {Q Q_b} timing rising_edge table cell_rise
+            drive {0 1 0.5e-9 0 2.8e-9 1} sources {{D D_b} {0 0 1.0e-9 1}}
+            edge 2.8e-9 track 0.5e-9 end 4.5e-9
         }
     }
     variable driver cml_buf_x1

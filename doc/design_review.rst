@@ -33,8 +33,8 @@ First review
    * - 4
      - A PMOS load with its gate at VSS swings from 191 mV to 574 mV over the corners.
      - high
-     - cml_dlatch_p takes its load gates from VBP, set by a replica in cml_bias. The VBP track already passes through every cell.
-     - VBP replica and its step bench, step 3 (pending: plan:bias:vbp).
+     - cml_dlatch_p takes its load gates from VBP, set by a replica loop in cml_bias: two fingers of the PMOS load against five rppd loads in series, both at a fifth of a tail's current over a copy of a latch's data and clock devices, an amplifier and a follower. VBP runs on its Metal2 track through every cell.
+     - Rows bias_vbp, bias_vbp_match (replica drain within 10 mV of the rppd reference), bias_vbp_settle_light and _heavy and bias_vbp_ripple_light and _heavy (the IREF step settles without sustained ringing, also with 2 pF more on VBP); the latch_p rows at tt and ss. tests/figures.test opens the loop on the schematic netlist and holds its phase margin at 45 degrees or more, and compares the two latches' swings within 3%. The swings at every corner are in doc/corners.md.
    * - 5
      - The master's drain sat at 0.57 V and the tail at 0.32 V, so the tail gave 182 uA, not 200 uA.
      - medium
@@ -74,7 +74,7 @@ First review
      - The CI slow corner uses wcs resistors, which raise the rppd swing; the least swing is at tt with bcs.
      - medium
      - None to the CI corners. The least-swing corners run in ``make corners`` and the datasheet states each swing with its corner.
-     - buffer_swing rises from 350 mV at tt to 390 mV at ss; tt_rlow comes with make corners, step 3 (pending: plan:flow:make_corners).
+     - buffer_swing rises from 350 mV at tt to 390 mV at ss. ``make corners`` runs every bench and row at ss_cold, ff, sf, fs and tt_rlow as well, and doc/corners.md gives the least swing of each latch with its corner and run.
 
 Second review
 -------------
@@ -93,8 +93,8 @@ Each case was run with the shortest simulation that shows it, where its part exi
    * - 1
      - The VBP replica at a full tail's current would make cml_bias draw over 400 uA in standby, more than two sleeping latches save.
      - high
-     - The VBP replica runs at a fraction of a tail's current. A schematic-level ngspice run of one replica and one load with an ideal amplifier (not kept in the repository) showed that a tenth, with a replica a tenth of the load's width (0.2 um), sets the load's drop 43% off at tt from narrow-width effects, so the replica will be whole load fingers at a fifth of the current. The bench reports cml_bias's own supply current beside IREF, and the study charges the VBP part to the PMOS-load latches. The VBN part draws 20 uA of IREF and 20 uA in its follower.
-     - Row bias_supply (at most 25 uA besides IREF). VBP part: step 3 (pending: plan:bias:vbp).
+     - The VBP replica runs at a fifth of a tail's current on two whole fingers of the load (the load is ten fingers of 0.4 um), because an earlier schematic-level run with a replica a tenth of the load's width (0.2 um) set the load's drop 43% off at tt from narrow-width effects. The bench reports cml_bias's own supply current beside IREF, and the study charges the VBP part to the PMOS-load latches. The VBN part draws 20 uA of IREF and 20 uA in its follower.
+     - Rows bias_supply (the VBN part, at most 25 uA besides IREF) and bias_vbp_supply (the VBP part, at most 130 uA). The bias bench parts the supply current by a second operating point with IREF cut and VBN held at its level. tests/figures.test compares the VBP part with its six mirror units and the VBN part with IREF.
    * - 2
      - The Verilog model of a sleep latch ends its x on the first CLK pulse after STBY falls, before the tail has its current.
      - high

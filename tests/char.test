@@ -96,6 +96,10 @@ proc limit_judge {limits step trials} {
 set latch [char::setup [char::read_config $config_path] cml_dlatch_r tt]
 
 # NGSPICE OUTPUT
+test char-settle-cell {a cell with its own settling time gets it, others the default} -body {
+    list [expr {[char::settle_time {cell cml_dlatch_p}] * 1e9}] [expr {[char::settle_time {cell cml_dlatch_r}] * 1e9}]
+} -result {3.0 2.0}
+
 test char-log-good {a whole log gives every figure of its nine copies} -body {
     set values [read_run delay.out]
     list [dict size $values] [dict get $values delay_first_0] [dict get $values end_8]
@@ -374,16 +378,18 @@ test char-config-levels-equal {levels whose high is not above their low fail} -b
     char::levels {levels {A {{vdd - 0.35} {vdd - 0.35}}}} {vdd 1.2 params {}} A {0 1}
 } -returnCodes error -result {levels of A: vdd - 0.35 is not above vdd - 0.35}
 
-test char-config-fixture-own {cml_bias takes the place of its own instance in the library's fixture} -body {
+test char-config-fixture-own {cml_bias takes the place of its own instance in the library's fixture, without the fixture's source on its supply} -body {
     set config [char::read_config $config_path]
     set setup [char::setup $config cml_bias tt]
     set library_lines [lmap line [split [dict get $config library fixture] \n] {
         if {[string trim $line] eq ""} continue
         set line
     }]
-    list [expr {[llength [dict get $setup fixture]] == [llength $library_lines] - 1}] \
-        [lsearch -nocase -glob [dict get $setup fixture] "* cml_bias"]
-} -result {1 -1}
+    list [expr {[llength [dict get $setup fixture]] == [llength $library_lines] - 2}] \
+        [lsearch -nocase -glob [dict get $setup fixture] "* cml_bias"] \
+        [lsearch -nocase -glob [dict get $setup fixture] "v* vddb *"] \
+        [lsearch -nocase -glob [dict get $setup fixture] "iref vddb iref *"]
+} -result {1 -1 -1 0}
 
 test char-config-volts {a level that is no arithmetic on vdd fails} -body {
     char::volts {vdd - [exit 3]} {vdd 1.2 params {}}
@@ -546,7 +552,7 @@ test char-independent-tt {a delay and a slew of cml_buf_x1 at tt, from waves, ag
     lassign $shares input_share output_share lower_share upper_share
     set ramp [expr {$slew * 1e-9 / ($upper_share - $lower_share)}]
     set start 0.2e-9
-    set lines [list "* independent check" {*}[char::model_lines $corner] ".temp [dict get $corner temp]"]
+    set lines [list "* independent check" {*}[char::model_lines $corner] ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]
     foreach cell_name {cml_buf_x1 cml_bias} {
         lappend lines ".include \"[file normalize [format $char::extracted $cell_name]]\""
     }

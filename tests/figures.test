@@ -57,6 +57,7 @@ set bias [bench bias]
 set buffer [bench buffer]
 set rail [bench rail]
 set latch [bench latch]
+set latch_p [bench latch_p]
 set bias_schematic [bench bias schematic]
 set buffer_schematic [bench buffer schematic]
 
@@ -112,11 +113,13 @@ test tail-ratio {tail current against IREF times the unit ratio} -body {
         lappend result [agree [value $buffer $corner tail_ua] $expected 0.10] \
             [agree [value $bias $corner tail_ua] $expected 0.10]
     }
-    foreach where [dict keys $latch] {
-        lappend result [agree [value $latch $where tail_ua] $expected 0.10]
+    foreach runs [list $latch $latch_p] {
+        foreach where [dict keys $runs] {
+            lappend result [agree [value $runs $where tail_ua] $expected 0.10]
+        }
     }
     set result
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 # Swing is the tail current through one load, R = rsh l / w + 2 rz / w.
 test swing-ir {swing against tail current times the hand load value} -body {
@@ -134,10 +137,35 @@ test swing-ir {swing against tail current times the hand load value} -body {
 } -result {1 1 1 1 1}
 
 # The follower's load is one mirror unit, so it carries about IREF.
-test follower-current {cml_bias supply current against IREF} -body {
+test follower-current {VBN part of the cml_bias supply current against IREF} -body {
     set expected [expr {[reference_current bias.sp] * 1e6}]
-    list [agree [value $bias tt bias_supply_ua] $expected 0.2] [agree [value $bias ss bias_supply_ua] $expected 0.2]
+    list [agree [value $bias tt vbn_supply_ua] $expected 0.2] [agree [value $bias ss vbn_supply_ua] $expected 0.2]
 } -result {1 1}
+
+# Every branch of the VBP part ends in mirror units on VBN: two under the
+# reference, two under the replica, one under the amplifier and one under
+# the follower. A unit carries a tenth of an x1 tail.
+test vbp-part-units {VBP part of the cml_bias supply current against its mirror units} -body {
+    set units [expr {[netlist_size cml_bias MVS m] + [netlist_size cml_bias MPS m] + [netlist_size cml_bias MAT m] + [netlist_size cml_bias MFS m]}]
+    set per_unit [expr {1.0 / [netlist_size cml_buf_x1 MT m]}]
+    set result [list $units]
+    foreach corner {tt ss} {
+        set expected [expr {$units * $per_unit * [value $bias $corner tail_ua]}]
+        lappend result [agree [value $bias $corner vbp_supply_ua] $expected 0.10] \
+            [agree [expr {[value $bias $corner vbn_supply_ua] + [value $bias $corner vbp_supply_ua]}] [value $bias $corner bias_supply_ua] 0.001]
+    }
+    set result
+} -result {6 1 1 1 1}
+
+# The replica sets the PMOS load's drop to the rppd load's, so the two
+# latches, separate runs, swing alike.
+test swing-r-against-p {PMOS-load swing against the rppd latch's} -body {
+    set result {}
+    foreach where [dict keys $latch] {
+        lappend result [agree [value $latch_p $where swing_mv] [value $latch $where swing_mv] 0.03]
+    }
+    set result
+} -result {1 1 1}
 
 # Four cells a row on a rail fed from both ends: the strap takes four
 # tails, and the middle node sits 4 I R above it.
@@ -273,21 +301,140 @@ proc bench_time {deck name} {
 
 test latch-wrdata {hold margin, tail and clock-pair VDS from a second run} -body {
     set result {}
-    foreach corner [dict keys $latch] {
-        set folder [rerun latch $corner "tran 1p 5n\nwrdata waves.txt v(q) v(q_b) v(xdut.tail) v(xdut.ts) v(xdut.hs)"]
-        set file [file join $folder waves.txt]
-        set track [bench_time latch.sp tracked]
-        set held [bench_time latch.sp held]
-        set hold [bench_time latch.sp tail_hold]
-        set margin [expr {([sample $file 1 $held] - [sample $file 3 $held]) / ([sample $file 1 $track] - [sample $file 3 $track])}]
-        set tail_vds [expr {min([sample $file 5 $track], [sample $file 5 $hold])}]
-        set clock_vds [expr {min([sample $file 7 $track] - [sample $file 5 $track], [sample $file 9 $hold] - [sample $file 5 $hold])}]
-        lappend result [agree [value $latch $corner hold_margin] $margin 0.01] \
-            [agree [value $latch $corner tail_vds_v] $tail_vds 0.01] \
-            [agree [value $latch $corner clock_vds_v] $clock_vds 0.02]
+    set track [bench_time latch.inc tracked]
+    set held [bench_time latch.inc held]
+    set hold [bench_time latch.inc tail_hold]
+    foreach bench {latch latch_p} {
+        set runs [set $bench]
+        foreach corner [dict keys $runs] {
+            set folder [rerun $bench $corner "tran 1p 5n\nwrdata waves.txt v(q) v(q_b) v(xdut.tail) v(xdut.ts) v(xdut.hs)"]
+            set file [file join $folder waves.txt]
+            set margin [expr {([sample $file 1 $held] - [sample $file 3 $held]) / ([sample $file 1 $track] - [sample $file 3 $track])}]
+            set tail_vds [expr {min([sample $file 5 $track], [sample $file 5 $hold])}]
+            set clock_vds [expr {min([sample $file 7 $track] - [sample $file 5 $track], [sample $file 9 $hold] - [sample $file 5 $hold])}]
+            lappend result [agree [value $runs $corner hold_margin] $margin 0.01] \
+                [agree [value $runs $corner tail_vds_v] $tail_vds 0.01] \
+                [agree [value $runs $corner clock_vds_v] $clock_vds 0.02]
+        }
     }
     set result
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# CLK opens the latch at 4 ns with D against the stored state, so Q falls.
+test clk-q-wrdata {CLK to Q against crossings of a second run} -body {
+    set result {}
+    foreach bench {latch latch_p} {
+        set runs [set $bench]
+        foreach corner [dict keys $runs] {
+            set folder [rerun $bench $corner "tran 1p 5n\nwrdata edges.txt v(clk) v(clk_b) v(q) v(q_b)"]
+            set file [file join $folder edges.txt]
+            set clock [lsearch -index 1 -inline [lmap crossing [crossings $file 1 3] {
+                if {[lindex $crossing 0] < 3.9e-9} continue
+                set crossing
+            }] rise]
+            set output [lsearch -index 1 -inline [lmap crossing [crossings $file 5 7] {
+                if {[lindex $crossing 0] < 3.9e-9} continue
+                set crossing
+            }] fall]
+            if {$clock eq "" || $output eq ""} {error "$bench $corner: no clock or output crossing after 3.9 ns"}
+            set delay [expr {([lindex $output 0] - [lindex $clock 0]) * 1e12}]
+            lappend result [expr {abs($delay - [value $runs $corner clk_q_ps]) <= 2.0}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+# The last time after the step that VBP lies more than the band from its
+# value at the end of the run, read from a second run's waveform.
+proc settled_after {path start end band} {
+    set samples {}
+    foreach line [split [read_file $path] \n] {
+        if {[llength $line] < 2} continue
+        lappend samples [lrange $line 0 1]
+    }
+    if {[llength $samples] == 0} {error "$path: no samples"}
+    set final [sample $path 1 $end]
+    set last {}
+    set previous {}
+    foreach point $samples {
+        lassign $point time value
+        if {$time >= $start && $previous ne ""} {
+            lassign $previous last_time last_value
+            set before [expr {abs($last_value - $final) - $band}]
+            set now [expr {abs($value - $final) - $band}]
+            if {($before > 0) != ($now > 0)} {
+                set last [expr {$last_time + ($time - $last_time) * $before / ($before - $now)}]
+            }
+        }
+        set previous $point
+    }
+    if {$last eq ""} {error "$path: VBP never crosses the band after the step"}
+    return [expr {$last - $start}]
+}
+
+test vbp-settle-wrdata {VBP settling after the IREF step against a second run} -body {
+    set result {}
+    foreach corner {tt ss} {
+        set light [rerun bias $corner "tran 0.2n 500n\nwrdata light.txt v(vbp)"]
+        set heavy [rerun bias $corner "alterparam vbn_extra=35p\nalterparam vbp_extra=2p\nreset\ntran 0.2n 500n\nwrdata heavy.txt v(vbp)"]
+        foreach file [list [file join $light light.txt] [file join $heavy heavy.txt]] name {vbp_settle_light_ns vbp_settle_heavy_ns} {
+            set settle [expr {[settled_after $file 20e-9 499e-9 2e-3] * 1e9}]
+            lappend result [expr {abs($settle - [value $bias $corner $name]) <= max(0.5, 0.05 * $settle)}]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+
+# The VBP loop opened at the follower's gate on the schematic netlist: an
+# AC source drives the gate through a large capacitor while a large
+# inductor keeps the operating point, and the loop gain is what returns to
+# the amplifier's output.
+proc loop_margin {corner load} {
+    set netlist [read_file [file join $::root build netlist cml_bias.spice]]
+    if {![regsub -line {^(XMFO VDD) oa (VBP )} $netlist {\1 gate \2} netlist]} {error "cml_bias: no follower XMFO on oa"}
+    set netlist [string map [list ".subckt cml_bias IREF VBN VBP STBY VDD VSS" ".subckt cml_bias IREF VBN VBP STBY VDD VSS oa gate"] $netlist]
+    set folder [file join $::scratch loop $corner$load]
+    file mkdir $folder
+    file copy -force [file join $::scratch bias $corner .spiceinit] $folder
+    set deck [read_file [file join $::scratch bias $corner run.sp]]
+    if {![regexp {^(.*?)\n\.include cells\.spice} $deck -> header]} {error "bias $corner: no header before the cells"}
+    set handle [open [file join $folder loop.sp] w]
+    puts $handle "$header\n$netlist\nxbias iref vbn vbp 0 vdd 0 oa gate cml_bias\nvdd vdd 0 {vdd}\niref vdd iref 20u\ncvbp vbp 0 $load\nlbreak oa gate 1k\ncinject gate inject 1\nvinject inject 0 dc 0 ac 1"
+    puts $handle ".control\nset num_threads=1\nac dec 40 1k 10g\nlet gain = -v(oa) / v(gate)\nlet magnitude = db(gain)\nlet phase = 180 / pi * cph(gain)\nmeas ac crossing when magnitude=0\nmeas ac phase_there find phase when magnitude=0\nlet margin = phase_there + 180\necho \"crossing_hz = \$&crossing\"\necho \"margin_deg = \$&margin\"\n.endc\n.end"
+    close $handle
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b loop.sp 2>@1} log]
+    cd $here
+    if {$code} {error "loop $corner: ngspice failed: [string range $log end-300 end]"}
+    set handle [open [file join $folder loop.log] w]
+    puts $handle $log
+    close $handle
+    set values [figures::read_log [file join $folder loop.log]]
+    return [list [figures::get $values crossing_hz loop.log] [figures::get $values margin_deg loop.log]]
+}
+
+test vbp-loop-margin {VBP loop phase margin with 0.2 pF and 3 pF on VBP, schematic netlist} -body {
+    set result {}
+    foreach corner {tt ss} {
+        foreach load {0.2p 3p} {
+            lassign [loop_margin $corner $load] crossing margin
+            puts [format "VBP loop at %s with %s: unity gain at %.1f MHz, phase margin %.1f degrees" $corner $load [expr {$crossing / 1e6}] $margin]
+            lappend result [expr {$margin >= 45}]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+
+test settled-after {a decaying ring settles at its last band crossing} -body {
+    set path [file join $scratch ring.txt]
+    set handle [open $path w]
+    foreach {time value} {0 0  1 0  2 1  3 -0.5  4 0.25  5 -0.05  6 0  7 0} {
+        puts $handle "$time $value"
+    }
+    close $handle
+    settled_after $path 1 7 0.1
+} -result {3.75}
 
 test crossings-sense {a falling difference is a fall, a rising one a rise} -body {
     set path [file join $scratch crossings.txt]

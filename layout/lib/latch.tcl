@@ -46,6 +46,7 @@ set hold_left [dict get [lindex [dict get $row segments] 2] left]
 set q_column [expr {int(ceil(($hold_left + 1.0) / $template::xgrid))}]
 switch [dict get $load kind] {
     rppd {parts::loads $row $ring_x1 Q_b Q [dict get $load ohm] [dict get $load width] 2 $q_column}
+    pmos {parts::pmos_loads $row $ring_x1 Q_b Q $load 2 $q_column}
     default {error "no load kind [dict get $load kind]"}
 }
 

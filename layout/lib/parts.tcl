@@ -19,6 +19,12 @@ namespace eval parts {
     variable pair_bottom 8.6
     variable gate_bus_step 0.565
     variable ring_top 12.05
+
+    # PMOS LOADS
+    # Centre-line distances that clear a via's Metal1 pad: from a vertical
+    # line to the next, and from a line to the n+ ring.
+    variable line_clearance 0.47
+    variable ring_clearance 0.405
 }
 
 proc parts::unit {w l} {
@@ -222,13 +228,113 @@ proc parts::loads {row ring_x1 name_lower name_upper ohm width column_lower colu
     draw::via12 $near_x $lower
     draw::via12 $far_x $upper
     draw::vwire metal1 $far_x [draw::yof $far R2] $upper 0.3
+    outputs $row $name_lower $name_upper $column_lower $column_upper [expr {$near_x + 0.145}] [expr {$far_x + 0.145}]
+}
+
+# Drain buses from the pair row to the given ends, with the output pins
+# standing on them.
+proc parts::outputs {row name_lower name_upper column_lower column_upper end_lower end_upper} {
+    variable drain_bus_y
+    lassign $drain_bus_y lower upper
     draw::hwire metal2 $lower [expr {min([cell::column_x $column_lower] - 0.15, [lindex [via_span $row $name_lower] 0])}] \
-        [expr {$near_x + 0.145}] 0.3
-    draw::hwire metal2 $upper [lindex [via_span $row $name_upper] 0] [expr {$far_x + 0.145}] 0.3
+        $end_lower 0.3
+    draw::hwire metal2 $upper [expr {min([cell::column_x $column_upper] - 0.15, [lindex [via_span $row $name_upper] 0])}] \
+        $end_upper 0.3
 
     # output pins
     set low_lower [expr {$lower - 0.15}]
     set low_upper [expr {$upper - 0.15}]
     cell::signal_pin $name_lower $column_lower $low_lower [expr {$low_lower + $template::pin_min_length}] output
     cell::signal_pin $name_upper $column_upper $low_upper [expr {$low_upper + $template::pin_min_length}] output
+}
+
+# PMOS LOADS
+# Two PMOS loads stand right of the p+ ring, turned a quarter so that
+# their fingers run across, in one n-well inside an n+ ring. Each load
+# has its drain comb on Metal1 to the west, its gate line to the east and
+# its sources on a Metal2 spine over the strips. The lower drain bus runs
+# under the near load to the far one, so the two buses never cross.
+proc parts::pmos_loads {row ring_x1 name_lower name_upper load column_lower column_upper} {
+    variable drain_bus_y
+    variable line_clearance
+    variable ring_clearance
+    lassign $drain_bus_y lower upper
+    set fingers [dict get $load fingers]
+    set device [draw::device sg13_lv_pmos w [dict get $load width] l [dict get $load length] nf $fingers \
+        guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+    set names {D0 S1 G}
+
+    # offsets in the turned device
+    # A quarter turn takes a point x y of the device to y, width - x.
+    set terminals [draw::terminals $device $names]
+    lassign [draw::bbox $device] bx0 by0 bx1 by1
+    set height [expr {$bx1 - $bx0}]
+    set strip_offset [draw::yof $terminals D0]
+    set gate_offset [draw::yof $terminals G]
+    set first_strip [expr {$height - [draw::xof $terminals D0]}]
+    set strip_pitch [expr {[draw::xof $terminals D0] - [draw::xof $terminals S1]}]
+    set bottom_strip [expr {$first_strip + $fingers * $strip_pitch}]
+
+    # The drain spine stands 0.55 west of the strips, so that its bus via
+    # clears the source spine on Metal2.
+    set spine_offset [expr {$strip_offset - 0.55}]
+
+    # placement
+    # The p+ ring's diffusion ends 0.15 past its centre line, and NW.f
+    # keeps the n-well 0.24 from it.
+    set ring_x0 [expr {$ring_x1 + 0.15 + 0.24 + $draw::well_surround + 0.15}]
+    set near_x [expr {$ring_x0 + $ring_clearance - $spine_offset}]
+    set far_x [expr {$near_x + $gate_offset - $spine_offset + $line_clearance}]
+    set ring_x2 [expr {$far_x + $gate_offset + $ring_clearance}]
+    set y [expr {$upper - $bottom_strip}]
+    set ring_y0 [expr {[template::track_y VBP] - $ring_clearance}]
+    set ring_y1 [expr {$y + $height + 0.1}]
+    set well_right [expr {$ring_x2 + 0.15 + $draw::well_surround}]
+    if {$well_right > $cell::width - 0.31} {
+        error "PMOS loads need [draw::snap [expr {$well_right + 0.31}]] um, the cell is $cell::width um wide"
+    }
+    set near [draw::place $device load_upper $near_x $y 90 $names]
+    set far [draw::place $device load_lower $far_x $y 90 $names]
+
+    # n-well and its ring to the VDD rail
+    set rail_low [expr {$template::height - $template::rail_width / 2.0}]
+    draw::nring $ring_x0 $ring_y0 $ring_x2 $ring_y1
+    draw::rect metal1 [expr {$ring_x0 - 0.08}] $ring_y1 [expr {$ring_x2 + 0.08}] $rail_low
+
+    set rail_y [expr {$template::height - 0.3}]
+    foreach points [list $near $far] bus [list $upper $lower] {
+        set strip_x [draw::xof $points D0]
+        set spine_x [expr {$strip_x - $strip_offset + $spine_offset}]
+        set gate_x [draw::xof $points G]
+        set first [draw::yof $points D0]
+
+        # sources up to the rail
+        # The even strips, both ends included, are wired as sources (the
+        # kit's labels call them D), so each output sees only inner strips.
+        # A via's pad alone is under the Metal1 area rule (M1.d), so each
+        # pad runs on westward along its strip.
+        for {set index 0} {$index <= $fingers} {incr index 2} {
+            set strip_y [expr {$first + $index * $strip_pitch}]
+            draw::via12 $strip_x $strip_y
+            draw::rect metal1 [expr {$strip_x - 0.22}] [expr {$strip_y - 0.145}] $strip_x [expr {$strip_y + 0.145}]
+        }
+        draw::vwire metal2 $strip_x [expr {$first + $fingers * $strip_pitch - 0.145}] [expr {$rail_y + 0.145}] 0.3
+        draw::via12 $strip_x $rail_y
+
+        # drain comb down to its bus
+        for {set index 1} {$index < $fingers} {incr index 2} {
+            set strip_y [expr {$first + $index * $strip_pitch}]
+            draw::rect metal1 [expr {$spine_x - 0.1}] [expr {$strip_y - 0.13}] [expr {$strip_x + 0.13}] [expr {$strip_y + 0.13}]
+        }
+        draw::vwire metal1 $spine_x [expr {$bus - 0.145}] [expr {$first + $strip_pitch + 0.13}] 0.2
+        draw::via12 $spine_x $bus
+
+        # gate line down to VBP
+        draw::vwire metal1 $gate_x [template::track_y VBP] [expr {$first + $fingers * $strip_pitch + 0.2}] 0.16
+        draw::via12 $gate_x [template::track_y VBP]
+    }
+
+    set near_spine [expr {[draw::xof $near D0] - $strip_offset + $spine_offset}]
+    set far_spine [expr {[draw::xof $far D0] - $strip_offset + $spine_offset}]
+    outputs $row $name_lower $name_upper $column_lower $column_upper [expr {$far_spine + 0.145}] [expr {$near_spine + 0.145}]
 }

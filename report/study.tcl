@@ -1,0 +1,86 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here figures.tcl]
+source [file join [file dirname $here] char config.tcl]
+
+lassign $argv document logs config run
+
+# TABLE
+# latches as label and bench, run folders as columns, then rows of figure
+# label, figure name, unit and format
+set latches {cml_dlatch_r latch cml_dlatch_p latch_p}
+set wheres {tt ss_temp_-40 ss_temp_125}
+set rows {
+    "Single-ended swing"                  swing_mv    mV  %.0f
+    "Tail current"                        tail_ua     uA  %.1f
+    "Hold margin against an opposing D"   hold_margin V/V %.3f
+    "CLK to Q, falling Q (band)"          clk_q_ps    ps  %.1f
+}
+set banded clk_q_ps
+
+# BANDS
+# A row holds at a run folder when its corners name the corner (or it has
+# none) and its temperatures name the folder's; a folder without a
+# temperature takes only rows without one.
+proc holds_at {row where} {
+    set corner $where
+    set temperature ""
+    regexp {^(\w+)_temp_(-?[0-9]+)$} $where -> corner temperature
+    if {[dict exists $row corners] && $corner ni [dict get $row corners]} {return 0}
+    set temperatures {}
+    if {[dict exists $row at temp]} {set temperatures [dict get $row at temp]}
+    if {$temperature eq ""} {return [expr {[llength $temperatures] == 0}]}
+    foreach value $temperatures {
+        if {$value == $temperature} {return 1}
+    }
+    return 0
+}
+
+proc band {specs figure where} {
+    global config
+    set found {}
+    foreach row $specs {
+        if {![dict exists $row figure] || [dict get $row figure] ne $figure} continue
+        if {![dict exists $row min] || ![dict exists $row max]} continue
+        if {[holds_at $row $where]} {lappend found $row}
+    }
+    set place [figures::heading $where]
+    if {[llength $found] == 0} {error "$config: no row gives $figure a min and a max at $place"}
+    if {[llength $found] > 1} {
+        set names [lmap row $found {expr {[dict exists $row name] ? [dict get $row name] : "?"}}]
+        error "$config: rows [join $names {, }] each give $figure a band at $place"
+    }
+    set row [lindex $found 0]
+    return [list [dict get $row min] [dict get $row max]]
+}
+
+set specs {}
+foreach part [char::toml_documents $config] {
+    if {[dict exists $part spec]} {lappend specs {*}[dict get $part spec]}
+}
+
+# LINES
+set header "| Figure | Latch |"
+set rule "|---|---|"
+foreach where $wheres {
+    append header " [figures::heading $where] |"
+    append rule "---|"
+}
+set lines [list "" "Active figures of both latches, from $run." "" "$header Unit |" "$rule---|"]
+foreach {label name unit format} $rows {
+    foreach {cell bench} $latches {
+        set values {}
+        foreach where $wheres {
+            set value [format $format [figures::of $logs $bench $where $name]]
+            if {$name eq $banded} {
+                lassign [band $specs $bench.$name $where] low high
+                append value [format " (%g to %g)" $low $high]
+            }
+            lappend values $value
+        }
+        lappend lines "| $label | $cell | [join $values { | }] | $unit |"
+    }
+}
+lappend lines ""
+
+# DOCUMENT
+figures::replace_section $document report/study.tcl $lines

@@ -1,0 +1,44 @@
+[[spec]]
+name = "latch_swing_tt"
+figure = "latch.swing_mv"
+min = 330
+max = 370
+corners = ["tt"]
+
+[[spec]]
+name = "latch_clk_q_tt"
+figure = "latch.clk_q_ps"
+min = 110
+max = 150
+corners = ["tt"]
+
+[[spec]]
+name = "latch_clk_q_ss"
+figure = "latch.clk_q_ps"
+min = 120
+max = 165
+corners = ["ss"]
+at = {temp = [-40, 125]}
+
+[[spec]]
+name = "latch_p_clk_q_tt"
+figure = "latch_p.clk_q_ps"
+min = 100
+max = 137.5
+corners = ["tt"]
+
+[[spec]]
+name = "latch_p_clk_q_ss"
+figure = "latch_p.clk_q_ps"
+min = 108
+max = 152
+corners = ["ss"]
+at = {temp = [-40, 125]}
+
+[[spec]]
+name = "latch_p_clk_q_cold"
+figure = "latch_p.clk_q_ps"
+min = 105
+max = 150
+corners = ["ss"]
+at = {temp = [-40]}

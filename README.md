@@ -2,15 +2,16 @@
 
 abba-latch is a small library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at 1.2 V, and a study that tells an optical-link team which D-latch to put in a clock path that is powered down between bursts. It is meant for designers who place these cells in a block with OpenROAD, and for the link team that reads the study.
 
-Every cell is a LEF block on one template (15.12 um high, 0.48 um column grid), so cells abut in a row and share their VDD and VSS rails and the Metal2 bias tracks VBN, VBP and STBY. Differential signals are pairs named X and X_b, with CML levels (high at VDD, low at VDD less the swing). The design is described in the project's architecture document; doc/datasheet.md gives the cells' figures and doc/design_review.rst the review findings with the test or run that covers each.
+Every cell is a LEF block on one template (15.12 um high, 0.48 um column grid), so cells abut in a row and share their VDD and VSS rails and the Metal2 bias tracks VBN, VBP and STBY. Differential signals are pairs named X and X_b, with CML levels (high at VDD, low at VDD less the swing). The design is described in the project's architecture document; doc/datasheet.md gives the cells' figures, doc/report.md the study, doc/corners.md the figures at the corners beyond CI, and doc/design_review.rst the review findings with the test or run that covers each.
 
 ## Cells
 
 | Cell | Function | State |
 |---|---|---|
-| cml_bias | VBN from IREF (20 uA), for every tail | built |
+| cml_bias | VBN from IREF (20 uA) for every tail, VBP for the PMOS loads by a replica loop | built |
 | cml_buf_x1 | Y = A | built |
 | cml_dlatch_r | Q = D while CLK is high, rppd loads | built |
+| cml_dlatch_p | Q = D while CLK is high, PMOS loads on VBP | built |
 
 The remaining cells of the architecture are listed in signoff/pending with the step that builds them.
 
@@ -20,6 +21,7 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 |---|---|
 | `make` | builds every cell and view (netlists, layouts, LEF, extracted netlists, Liberty), installs the LEF and Liberty into lef/ and lib/, and regenerates the report tables in doc/ |
 | `make test` | builds every view under build/, runs the project's own tests, then `signoff run` on each configuration, then prints signoff/pending |
+| `make corners` | runs every bench and spec row at the corners beyond CI (benches/corners.toml, through `signoff run --only spec`) and regenerates doc/corners.md |
 
 `make -j` spreads layouts, extractions and characterisation over the cores. Every step writes under build/.
 

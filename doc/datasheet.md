@@ -28,7 +28,7 @@ Two abutting rows share each rail. The tail sources sit on the local VSS, while 
 | A, A_b, D, D_b, CLK, CLK_b | input | CML input pairs: high at VDD, low at VDD less the swing |
 | Y, Y_b, Q, Q_b | output | CML output pairs |
 | VBN | inout | gate voltage of the NMOS tail mirror, driven by cml_bias |
-| VBP | inout | gate voltage of the PMOS loads; not driven yet, it only passes through |
+| VBP | inout | gate voltage of the PMOS loads of cml_dlatch_p, driven by cml_bias |
 | STBY | input | standby request, CMOS level, asserted high; held low in every cell built so far |
 | IREF | input (cml_bias) | 20 uA reference current sunk into cml_bias |
 | VDD, VSS | supply | 1.2 V and ground |
@@ -39,7 +39,9 @@ A signal pair must switch together (A rises as A_b falls). Liberty and the Veril
 
 IREF flows through a replica of one data and one clock device of a latch, at a tenth of their width, into the master, a single mirror unit. The replica holds the master's drain at the voltage a latch tail has, so the tails copy IREF times their unit count. A source follower of 8 by 4/0.13 um drives VBN, loaded by one more mirror unit, and a 1 pF gate capacitor with a 21 kOhm series device on IREF keeps the loop stable with up to 35 pF more on VBN. The IREF pin sits 0.29 V below VDD at ss and 125 C, which is the headroom the reference source has.
 
-cml_bias draws IREF and about 20 uA in its follower, also in standby. It has no logic, so its bench stands in for the logic and timing checks.
+VBP is set by a replica loop. Two fingers of the PMOS load of cml_dlatch_p (a fifth of the load) carry a fifth of a tail's current, and five copies of the rppd load of cml_dlatch_r in series carry the same current. Under each branch sit two devices that copy a latch's conducting data and clock devices at a fifth of their width, and two mirror units, so both branches see a latch's voltages. An amplifier (an 8/1 um NMOS pair on a 16/1 um PMOS mirror, one mirror unit of tail) compares the replica's drain (vp) with the reference node (vr), and an 8/0.13 um NMOS follower on one mirror unit drives VBP from the amplifier's output. The follower shifts the amplifier's output down, so VBP can sit from 0.15 V (ss, -40 C) to 0.55 V (ff, -40 C). A 234 um^2 gate capacitor behind a 1.4 kOhm rppd on the amplifier's output sets the loop's dominant pole. In schematic-level runs the loop kept at least 48 degrees of phase margin at every corner with up to 3 pF on VBP, which is the load the line may carry (about a hundred cml_dlatch_p and its wiring).
+
+cml_bias draws IREF, about 20 uA in the VBN follower and about 120 uA in the VBP part, also in standby. The study charges the VBP part to the PMOS-load latches. The bias bench parts the two by a second operating point with IREF cut and VBN held at its level, where only the VBP part still draws current. cml_bias has no logic, so its bench stands in for the logic and timing checks.
 
 ## cml_buf_x1
 
@@ -49,6 +51,12 @@ Y follows A. The tail is ten mirror units (200 uA nominal, 211 uA with a buffer'
 
 Q follows D while CLK is high and holds while CLK is low. The tail (ten mirror units) feeds a clock pair that steers the current either to the track pair, whose gates are D and D_b, or to the cross-coupled hold pair. All three pairs use the pair unit of cml_buf_x1 (four 2/0.13 um fingers a side, drawn ABBAABBA with a dummy at each end), and the loads are rppd of 1 by 6.5 um (1.76 kOhm by the hand formula). With the clock at the data's common mode the clock pair runs nearly in triode, so the latch table bounds the voltage across it, across the tail, and the stored differential after 1 ns of hold against an opposing D. The tail node (tail) and the clock pair's drains (ts and hs) carry labels for the benches.
 
+## cml_dlatch_p
+
+cml_dlatch_p is cml_dlatch_r with PMOS loads in triode in place of the rppd loads, drawn by the same generator, so the load type is the only difference. Each load is one sg13_lv_pmos of ten 0.4/0.13 um fingers whose gates sit on VBP, and both loads share one n-well inside an n+ ring tied to VDD. cml_bias sets VBP so that the loads drop the rppd swing, and the swing of cml_dlatch_p follows the rppd corner as that of cml_dlatch_r does. Near the edge of saturation a PMOS load has a higher incremental resistance than the rppd on its low side, so the low level settles with a longer tail (about 0.6 ns at 40 fF at ss, five times the rppd load's), which the characterisation runs allow for.
+
+The ss corner uses wcs resistors, so both latches swing most there. The least swing of cml_dlatch_p is 315 mV at ff (-40 C) and that of cml_dlatch_r 321 mV at tt_rlow, both from `signoff run benches/corners.toml --only spec` (`make corners`) on the tree of this datasheet, whose figures at every corner are in doc/corners.md.
+
 Timing and capacitance tables for every cell are in lib/abba_latch_tt.lib and lib/abba_latch_ss.lib, characterised on the extracted netlists at 50% of each pin's own levels.
 
 ## Measured figures
@@ -57,20 +65,26 @@ Every figure comes from the extracted netlist of the layout, simulated in ngspic
 
 <!-- generated by report/datasheet.tcl; do not edit by hand -->
 
-Figures from `signoff sim signoff/abba_latch.toml BENCH` on tree b98c476-dirty, 2026-12-19.
+Figures from `signoff sim signoff/abba_latch.toml BENCH` on tree e197b07-dirty, 2026-12-20.
 
 ### cml_bias
 
-Area 362.88 um^2 (24.000 by 15.120 um, from its LEF).
+Area 1233.79 um^2 (81.600 by 15.120 um, from its LEF).
 
 | Figure | tt | ss | Unit | Bench |
 |---|---|---|---|---|
 | VBN | 0.385 | 0.400 | V | bias |
 | Tail current of one x1 tail | 210.8 | 211.4 | uA | bias |
 | VDD less V(IREF) | 0.417 | 0.289 | V | bias |
-| Own supply current besides IREF | 19.7 | 21.4 | uA | bias |
+| Own supply current besides IREF | 140.1 | 140.4 | uA | bias |
+| VBN part of it (follower) | 19.7 | 21.4 | uA | bias |
+| VBP part of it (reference, replica, amplifier, follower) | 120.4 | 119.0 | uA | bias |
 | Overshoot after a 10% IREF step | 0.00 | 0.00 | A/A | bias |
 | Same, with 35 pF more on VBN | 0.07 | 0.12 | A/A | bias |
+| VBP | 0.357 | 0.189 | V | bias |
+| Replica drain less rppd reference | 3.8 | -0.8 | mV | bias |
+| VBP settling to 2 mV after the IREF step | 18.8 | 22.5 | ns | bias |
+| Same, with 35 pF more on VBN and 2 pF on VBP | 17.1 | 34.7 | ns | bias |
 
 ### cml_buf_x1
 
@@ -90,11 +104,25 @@ Area 602.38 um^2 (39.840 by 15.120 um, from its LEF).
 
 | Figure | tt | ss, -40 C | ss, 125 C | Unit | Bench |
 |---|---|---|---|---|---|
-| Single-ended swing | 356 | 390 | 392 | mV | latch |
+| Single-ended swing | 356 | 389 | 392 | mV | latch |
 | Tail current | 202.8 | 202.1 | 202.7 | uA | latch |
 | Tail VDS, least of track and hold | 0.434 | 0.259 | 0.304 | V | latch |
 | Clock-pair VDS, least of track and hold | 0.075 | 0.070 | 0.080 | V | latch |
-| Hold margin against an opposing D | 0.970 | 0.989 | 0.933 | V/V | latch |
+| Hold margin against an opposing D | 0.970 | 0.990 | 0.933 | V/V | latch |
+| CLK to Q, Q falling, into one cml_buf_x1 | 131.7 | 141.5 | 141.0 | ps | latch |
+
+### cml_dlatch_p
+
+Area 609.64 um^2 (40.320 by 15.120 um, from its LEF).
+
+| Figure | tt | ss, -40 C | ss, 125 C | Unit | Bench |
+|---|---|---|---|---|---|
+| Single-ended swing | 349 | 378 | 383 | mV | latch_p |
+| Tail current | 202.8 | 202.1 | 202.6 | uA | latch_p |
+| Tail VDS, least of track and hold | 0.434 | 0.258 | 0.303 | V | latch_p |
+| Clock-pair VDS, least of track and hold | 0.074 | 0.070 | 0.079 | V | latch_p |
+| Hold margin against an opposing D | 0.960 | 0.994 | 0.914 | V/V | latch_p |
+| CLK to Q, Q falling, into one cml_buf_x1 | 134.3 | 146.5 | 145.3 | ps | latch_p |
 
 ### Rails (two rows of cml_buf_x1 sharing one rail)
 
