@@ -78,7 +78,9 @@ build/benches/schematic/%.done: build/benches/layout/%.done $(NETLISTS)
 	$(call simulate,--schematic)
 
 # REPORT TABLES
-RUN_TEXT = on tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)
+# The tree is dirty only where files beyond doc/ differ, since the tables
+# being written are in doc/.
+RUN_TEXT = on tree $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo -dirty), $$(date -u +%Y-%m-%d)
 
 report: install $(BENCH_RUNS)
 	tclsh report/datasheet.tcl doc/datasheet.md build/benches/layout lef \
