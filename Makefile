@@ -21,7 +21,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
 BENCHES := bias buffer latch latch_p rail
 
-.PHONY: all views install report corners test unit signoff clean
+.PHONY: all views install report corners edge test checks unit test-files signoff clean
 
 # BUILD AND INSTALL
 all: views install report
@@ -49,8 +49,11 @@ build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
 	$(PYTHON) layout/lib/extblock.py build/gds/$*.gds
 
 # EXTRACTION
+# The command prints its reason, such as a device that does not match, on
+# its own output; a failed extraction shows it.
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(LIBRARY)
-	signoff extract $(LIBRARY) $* > /dev/null
+	@mkdir -p build/log
+	signoff extract $(LIBRARY) $* > build/log/$*.extract.txt 2>&1 || { tail -20 build/log/$*.extract.txt; exit 1; }
 
 # BENCH TEMPLATE
 build/template.spice: tech/template_spice.tcl tech/template.tcl $(CELLS:%=lef/%.lef)
@@ -98,8 +101,14 @@ corners: views build/template.spice
 	tclsh report/corners.tcl doc/corners.md build/signoff/corners \
 	    "\`signoff run benches/corners.toml --only spec\` $(RUN_TEXT)" && exit $$status
 
+# INPUT EDGE
+# The table is committed; make edge takes it again from the extracted
+# buffer, and is kept out of views so that a build does not rewrite it.
+edge: build/extracted/cml_buf_x1.spice build/extracted/cml_bias.spice lef/cml_buf_x1.lef
+	tclsh char/edge.tcl $(LIBRARY) signoff/edge.toml build/edge
+
 # CHARACTERISATION
-CHAR := $(wildcard char/*.tcl) $(LIBRARY) signoff/abba_latch.limits.toml
+CHAR := $(filter-out char/edge.tcl,$(wildcard char/*.tcl)) $(LIBRARY) signoff/edge.toml signoff/abba_latch.limits.toml
 
 define characterise
 build/char/$(1)/$(2)/$(1).lib: $(CHAR) $(EXTRACTED) lef/$(1).lef
@@ -115,19 +124,23 @@ endef
 $(foreach corner,$(CORNERS),$(eval $(call assemble,$(corner))))
 
 # TESTS
+# The own tests and the sign-off run share the cores once every view is built.
 test:
 	$(MAKE) views
-	$(MAKE) unit
-	$(MAKE) signoff
+	$(MAKE) checks
+
+checks: unit signoff
+
+# Every file runs, also after one fails, so that .ci/run can count them all.
+TESTS := tests/count.test tests/template.test tests/report.test tests/study.test \
+    tests/char.test tests/figures.test tests/independent.test
 
 unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS)
-	tclsh tests/template.test
-	tclsh tests/report.test
-	tclsh tests/study.test
-	tclsh tests/char.test
-	tclsh tests/figures.test
-	tclsh tests/independent.test
+	@status=0; for file in $(TESTS); do echo "tclsh $$file"; tclsh $$file || status=1; done; exit $$status
 	tclsh check/independent.tcl
+
+test-files:
+	@echo $(TESTS)
 
 signoff: build/template.spice
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

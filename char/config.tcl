@@ -34,12 +34,13 @@ proc char::toml_documents {path} {
 
 # Corners of an included file and of the configuration meet by name.
 proc char::read_config {path} {
-    set config [dict create path $path name [file rootname [file tail $path]] kit "" library {} cells {} corners {}]
+    set config [dict create path $path name [file rootname [file tail $path]] kit "" library {} cells {} corners {} models {}]
     foreach document [toml_documents $path] {
         dict for {key value} $document {
             switch -- $key {
                 name - kit {dict set config $key $value}
                 library {dict set config library [dict merge [dict get $config library] $value]}
+                models {dict set config models [dict merge [dict get $config models] $value]}
                 cell {dict set config cells [concat [dict get $config cells] $value]}
                 corner {
                     foreach entry $value {
@@ -57,7 +58,40 @@ proc char::read_config {path} {
     if {[dict get $config kit] ne $kit} {
         error "$path: kit [dict get $config kit] is not $kit, the only kit whose model sections the characteriser knows"
     }
+    if {[dict exists $config models waveform]} {
+        check_waveform [dict get $config models waveform] "$path: models.waveform"
+    }
     return $config
+}
+
+# INPUT EDGE
+# The sign-off command takes a table of {time share} points whose times and
+# shares both rise strictly, from share 0 to share 1.
+proc char::check_waveform {table what} {
+    if {[catch {llength $table} count] || $count < 2} {
+        error "$what is no list of \[time, share\] points"
+    }
+    set previous {}
+    foreach point $table {
+        if {[catch {llength $point} size] || $size != 2} {error "$what: \"$point\" is no \[time, share\] point"}
+        foreach value $point {
+            if {![string is double -strict $value]} {error "$what: \"$point\" is no \[time, share\] point"}
+        }
+        if {[llength $previous]} {
+            if {[lindex $point 0] <= [lindex $previous 0] || [lindex $point 1] <= [lindex $previous 1]} {
+                error "$what does not rise strictly from \[[join $previous {, }]\] to \[[join $point {, }]\]"
+            }
+        }
+        set previous $point
+    }
+    if {[lindex $table 0 1] != 0} {error "$what starts at share [lindex $table 0 1], not 0"}
+    if {[lindex $table end 1] != 1} {error "$what ends at share [lindex $table end 1], not 1"}
+    return $table
+}
+
+proc char::waveform {config} {
+    if {![dict exists $config models waveform]} {return {}}
+    return [dict get $config models waveform]
 }
 
 proc char::corner {config name} {
@@ -439,5 +473,6 @@ proc char::setup {config cell corner_name} {
         supplies $supplies held $held bias_pins $bias_pins inputs $inputs outputs $outputs \
         drive $drive bounds $bounds pairs $pairs states [stored_states [legal_states $inputs $pairs] $latch] \
         functions $functions latch $latch arcs [dict get $logic $cell arcs] fixture $fixture included $included \
+        waveform [waveform $config] \
         area [expr {[dict get $macro width] * [dict get $macro height]}] macro $macro]
 }

@@ -144,7 +144,7 @@ proc char::race_run {setup arc folder step trials} {
     lassign $arc timing_type related pin
     lassign [constraint_kind $timing_type] kind closing
     lassign [dict get $brackets $kind] low high
-    set base [expr {[edge_middle $constraint_slews] + max(0.0, -$low * [unit time])}]
+    set base [expr {[edge_middle $setup $constraint_slews] + max(0.0, -$low * [unit time])}]
     set end [format %.6e [expr {$base + $high * [unit time] + $constraint_settle}]]
     set after [dict get $criteria $kind after]
     lassign [state_pins $setup] true_pin false_pin

@@ -1,20 +1,67 @@
 namespace eval char {}
 
 # INPUT EDGES
-proc char::ramp_duration {slew} {
+# An edge is a list of {time share} points, timed from its start. The
+# declared waveform is scaled as the sign-off command scales it: its first
+# point is the start, and its time axis is stretched so that the time
+# between the slew thresholds is the slew. Without one, the edge is a
+# straight ramp.
+proc char::edge_shape {setup slew} {
     variable slew_lower_share
     variable slew_upper_share
-    return [expr {$slew * [unit time] / ($slew_upper_share - $slew_lower_share)}]
+    set table {{0 0} {1 1}}
+    if {[dict exists $setup waveform] && [llength [dict get $setup waveform]]} {
+        set table [dict get $setup waveform]
+    }
+    set lower [shape_time $table $slew_lower_share]
+    set upper [shape_time $table $slew_upper_share]
+    set scale [expr {$slew * [unit time] / ($upper - $lower)}]
+    set first [lindex $table 0 0]
+    return [lmap point $table {
+        list [expr {([lindex $point 0] - $first) * $scale}] [expr {double([lindex $point 1])}]
+    }]
 }
 
-# edge time from the longest ramp
-proc char::edge_middle {slews} {
+# time at which a shape first reaches share
+proc char::shape_time {shape share} {
+    lassign [lindex $shape 0] t0 s0
+    foreach point [lrange $shape 1 end] {
+        lassign $point t1 s1
+        if {$s1 >= $share} {
+            return [expr {$t0 + ($t1 - $t0) * ($share - $s0) / double($s1 - $s0)}]
+        }
+        lassign $point t0 s0
+    }
+    error "the edge never reaches share $share"
+}
+
+proc char::shape_share {shape time} {
+    if {$time <= [lindex $shape 0 0]} {return [lindex $shape 0 1]}
+    lassign [lindex $shape 0] t0 s0
+    foreach point [lrange $shape 1 end] {
+        lassign $point t1 s1
+        if {$time <= $t1} {
+            return [expr {$s0 + ($s1 - $s0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        lassign $point t0 s0
+    }
+    return [lindex $shape end 1]
+}
+
+# from the start of an edge to its threshold
+proc char::edge_lead {setup slew} {
+    variable delay_share
+    return [shape_time [edge_shape $setup $slew] $delay_share]
+}
+
+# edge time from the longest lead
+proc char::edge_middle {setup slews} {
     variable lead
     set longest 0.0
     foreach slew $slews {
-        set longest [expr {max($longest, [ramp_duration $slew])}]
+        set longest [expr {max($longest, [edge_lead $setup $slew])}]
     }
-    return [expr {$lead + $longest / 2}]
+    return [expr {$lead + $longest}]
 }
 
 proc char::lightest {loads} {
@@ -26,29 +73,38 @@ proc char::lightest {loads} {
 }
 
 # Each event {middle slew} turns the pin over, crossing its threshold at
-# middle; the ramps of a pulse shorter than its edges overlap and add up.
+# middle; the edges of a short pulse overlap and add up.
 proc char::wave {setup pin level events} {
     lassign [dict get $setup drive $pin] low high
-    set ramps {}
+    set edges {}
     set times [list 0.0]
     foreach event $events {
         lassign $event middle slew
-        set duration [ramp_duration $slew]
-        set start [expr {$middle - $duration / 2}]
-        lappend ramps [list $start $duration]
-        lappend times $start [expr {$start + $duration}]
+        set shape [edge_shape $setup $slew]
+        set start [expr {$middle - [edge_lead $setup $slew]}]
+        if {$start < 0} {error "an edge of $pin would start [format %.3g [expr {-$start * 1e12}]] ps before the run"}
+        lappend edges [list $start $shape]
+        foreach point $shape {
+            lappend times [expr {$start + [lindex $point 0]}]
+        }
     }
+    # Times that print alike are one point, since ngspice refuses a PWL
+    # whose time does not rise.
     set points {}
+    set previous ""
     foreach time [lsort -real -unique $times] {
+        set printed [if {$time == 0} {string cat 0} {format %.6e $time}]
+        if {$printed eq $previous} continue
+        set previous $printed
         set share $level
         set sign [expr {$level ? -1 : 1}]
-        foreach ramp $ramps {
-            lassign $ramp start duration
-            set share [expr {$share + $sign * min(1.0, max(0.0, ($time - $start) / $duration))}]
+        foreach edge $edges {
+            lassign $edge start shape
+            set share [expr {$share + $sign * [shape_share $shape [expr {$time - $start}]]}]
             set sign [expr {-$sign}]
         }
         set share [expr {round($share * 1e9) / 1e9}]
-        lappend points [if {$time == 0} {string cat 0} {format %.6e $time}] [format %.6g [expr {$low + $share * ($high - $low)}]]
+        lappend points $printed [format %.6g [expr {$low + $share * ($high - $low)}]]
     }
     return "pwl([join $points])"
 }
@@ -252,7 +308,7 @@ proc char::delay_tables {setup arc output_edge folder} {
     lassign $arc kind related pin sense
     set edge [related_edge $kind $sense $output_edge]
     set state [arc_start $setup $related $pin $edge $output_edge]
-    set middle [edge_middle $slews]
+    set middle [edge_middle $setup $slews]
     set end [expr {2 * $middle + [settle_time $setup]}]
     set level [input_threshold $setup $related]
 
@@ -312,7 +368,7 @@ proc char::signal_capacitance {setup folder} {
     variable longest_step
     set inputs [dict get $setup inputs]
     if {[llength $inputs] == 0} {return {}}
-    set middle [edge_middle [list $capacitance_slew]]
+    set middle [edge_middle $setup [list $capacitance_slew]]
     set end [expr {2 * $middle + $settle}]
 
     # both edges of each pin and partner

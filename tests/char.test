@@ -8,7 +8,7 @@ set build [expr {[info exists env(BUILD)] ? [file normalize $env(BUILD)] : [file
 set work [file join $build char test]
 set config_path signoff/abba_latch.toml
 cd $root
-source [file join $root char char.tcl]
+source [file join $root char edge.tcl]
 
 file delete -force $work
 file mkdir $work
@@ -197,9 +197,15 @@ test char-pick-lightest {the lightest load of the index, in either order} -body 
 } -result {0.005 0.005}
 
 test char-pick-longest-ramp {the longest ramp sets the edges' time, in either order} -body {
-    set expected [expr {$char::lead + [char::ramp_duration 0.12] / 2}]
-    list [expr {[char::edge_middle {0.02 0.12}] == $expected}] [expr {[char::edge_middle {0.12 0.02}] == $expected}]
+    set expected [expr {$char::lead + 0.12e-9 / 0.6 / 2}]
+    list [expr {abs([char::edge_middle {} {0.02 0.12}] - $expected) < 1e-22}] \
+        [expr {abs([char::edge_middle {} {0.12 0.02}] - $expected) < 1e-22}]
 } -result {1 1}
+
+test char-pick-longest-lead {with a declared edge, the longest lead to the threshold sets the edges' time} -body {
+    set setup [dict create waveform {{0 0} {1 0.7} {3 1}}]
+    format %.4f [expr {([char::edge_middle $setup {0.12 0.02}] - $char::lead) * 1e12}]
+} -result 62.0690
 
 test char-pick-specify-middle {specify takes the middle entry of each table} -body {
     set verilog [copy_case marked.v]
@@ -463,9 +469,125 @@ test char-config-pulse-races-none {a latch that no pulse changes fails} -body {
 
 test char-config-wave-pulse {a pulse shorter than its edges stops halfway} -body {
     set setup [dict create drive {CLK {0.0 1.0}}]
-    set duration [char::ramp_duration 0.06]
-    char::wave $setup CLK 0 [list {0.5e-9 0.06} [list [expr {0.5e-9 + $duration / 2}] 0.06]]
+    char::wave $setup CLK 0 [list {0.5e-9 0.06} [list [expr {0.5e-9 + 0.05e-9}] 0.06]]
 } -result {pwl(0 0 4.500000e-10 0 5.000000e-10 0.5 5.500000e-10 0.5 6.000000e-10 0)}
+
+# INPUT EDGE
+# The table of waveform_table.toml is [[0, 0], [1, 0.7], [3, 1]]: 20% at
+# 2/7, 50% at 5/7 and 80% at 5/3 of its time unit, so a 50 ps slew makes
+# the unit 36.2069 ps and puts 50% 25.8621 ps after the start.
+proc pwl_points {text} {
+    if {![regexp {^pwl\((.*)\)$} $text -> body]} {error "$text is no PWL"}
+    return $body
+}
+
+proc pwl_crossing {points volts} {
+    foreach {t1 v1} [lrange $points 2 end] {t0 v0} [lrange $points 0 end-2] {
+        if {$t1 eq ""} break
+        if {($v0 - $volts) * ($v1 - $volts) <= 0 && $v0 != $v1} {
+            return [expr {$t0 + ($t1 - $t0) * ($volts - $v0) / ($v1 - $v0)}]
+        }
+    }
+    error "the PWL never crosses $volts V"
+}
+
+test char-waveform-read {a table declared in an included file is read with the configuration, and each setup carries it} -body {
+    set config [char::read_config $config_path]
+    set setup [char::setup $config cml_buf_x1 tt]
+    list [char::waveform [char::read_config [case waveform.toml]]] \
+        [expr {[dict get $setup waveform] eq [char::waveform $config] && [llength [dict get $setup waveform]] > 2}] \
+        [char::waveform [dict create models {}]]
+} -result {{{0 0} {1 0.7} {3 1}} 1 {}}
+
+test char-waveform-flat {a table whose share stands still fails} -body {
+    char::read_config [case waveform_flat.toml]
+} -returnCodes error -match glob -result {*waveform_flat.toml: models.waveform does not rise strictly from \[1, 0.7\] to \[2, 0.7\]}
+
+test char-waveform-dip {a table that dips fails} -body {
+    char::read_config [case waveform_dip.toml]
+} -returnCodes error -match glob -result {*waveform_dip.toml: models.waveform does not rise strictly from \[0, 0\] to \[1, -0.001\]}
+
+test char-waveform-start {a table that does not start at share 0 fails} -body {
+    char::read_config [case waveform_start.toml]
+} -returnCodes error -match glob -result {*waveform_start.toml: models.waveform starts at share 0.01, not 0}
+
+test char-waveform-end {a table that does not end at share 1 fails} -body {
+    char::read_config [case waveform_end.toml]
+} -returnCodes error -match glob -result {*waveform_end.toml: models.waveform ends at share 0.99, not 1}
+
+test char-waveform-garbled {a garbled table fails} -body {
+    char::read_config [case waveform_garbled.toml]
+} -returnCodes error -match glob -result {*waveform_garbled.toml: models.waveform: "1 0.7x" is no \[time, share\] point}
+
+test char-waveform-slew {an edge built from the table for a 50 ps slew is 50 ps from 20% to 80%, with 50% at its middle} -body {
+    set setup [dict create drive {A {0.85 1.2}} waveform {{0 0} {1 0.7} {3 1}}]
+    set points [pwl_points [char::wave $setup A 0 {{0.5e-9 0.05}}]]
+    set lower [pwl_crossing $points [expr {0.85 + 0.2 * 0.35}]]
+    set upper [pwl_crossing $points [expr {0.85 + 0.8 * 0.35}]]
+    set middle [pwl_crossing $points [expr {0.85 + 0.5 * 0.35}]]
+    list $points [format %.4f [expr {($upper - $lower) * 1e12}]] [format %.4f [expr {$middle * 1e12}]]
+} -result {{0 0.85 4.741379e-10 0.85 5.103448e-10 1.095 5.827586e-10 1.2} 50.0000 500.0000}
+
+test char-waveform-fall {a falling edge takes the same times as a rising one} -body {
+    set setup [dict create drive {A {0.85 1.2}} waveform {{0 0} {1 0.7} {3 1}}]
+    char::wave $setup A 1 {{0.5e-9 0.05}}
+} -result {pwl(0 1.2 4.741379e-10 1.2 5.103448e-10 0.955 5.827586e-10 0.85)}
+
+test char-waveform-command {edges are scaled as the sign-off command scales the same table} -body {
+    set setup [dict create drive {A {0.85 1.2}} waveform {{0 0} {1 0.7} {3 1}}]
+    set channel [open [case waveform_deck.txt] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set faults {}
+    foreach line $lines {
+        if {[string match #* $line]} continue
+        set command [lrange $line 3 end-2]
+        set slew [lindex $line 0]
+        set own [lrange [pwl_points [char::wave $setup A 0 [list [list 0.5e-9 $slew]]]] 2 end]
+        foreach {time volts} $own {command_time command_volts} $command {
+            set shift [expr {($time - [lindex $own 0]) - ($command_time - [lindex $command 0])}]
+            if {abs($shift) > 1e-15 || $volts != $command_volts} {
+                lappend faults "$slew ns: $time $volts against $command_time $command_volts"
+            }
+        }
+    }
+    join $faults "; "
+} -result {}
+
+test char-waveform-ramp {without a declared table the edge is a straight ramp of the slew over 60% of the swing} -body {
+    char::wave [dict create drive {A {0.85 1.2}} waveform {}] A 0 {{0.5e-9 0.06}}
+} -result {pwl(0 0.85 4.500000e-10 0.85 5.500000e-10 1.2)}
+
+# EDGE SCRIPT
+test char-edge-dip {the edge starts where the wave last rises through its starting level, past its dip} -body {
+    lassign [char::read_edge_wave [case edge_dip.data]] times volts
+    set points [char::without_dip $times [char::edge_shares $times $volts 0.3e-9]]
+    lmap point [lrange $points 0 5] {
+        lassign $point time share
+        list [format %.4f [expr {$time * 1e9}]] [format %.4f $share]
+    }
+} -result {{0.3250 0.0000} {0.3300 0.0200} {0.3500 0.4000} {0.4000 0.8000} {0.4500 0.9000} {0.5000 1.0000}}
+
+# The case's wave is clipped to share 1 at 0.5 ns, so share 0.998 lies
+# 0.98 of the way from 0.45 ns to there.
+test char-edge-table {the table of an edge with a dip rises strictly from 0 to 1, its middle at 37.5 ps} -body {
+    lassign [char::read_edge_wave [case edge_dip.data]] times volts
+    set table [char::edge_table [char::without_dip $times [char::edge_shares $times $volts 0.3e-9]]]
+    list [lrange $table 0 2] [lsearch -inline -index 1 $table 0.5] [lindex $table end] \
+        [expr {[char::check_waveform $table table] eq $table}]
+} -result {{{0.000 0} {2.500 0.01} {5.000 0.02}} {37.500 0.5} {174.000 1} 1}
+
+test char-edge-unsettled {a wave still moving at the end of its run fails} -body {
+    char::edge_shares {0 1e-9 2e-9} {0.85 1.19 1.2} 0
+} -returnCodes error -match glob -result {the wave has not settled: *}
+
+test char-edge-file {the generated file says its run and is read back as the declared table} -body {
+    set table {{0.000 0} {10.000 0.5} {30.000 1}}
+    set path [file join $work edge.toml]
+    write_text $path [char::edge_text $table "a run"]
+    write_text [file join $work edge_config.toml] "include = \[\"signoff/abba_latch.limits.toml\", \"$path\"\]\n"
+    list [lindex [split [char::edge_text $table "a run"] \n] 0] [char::waveform [char::read_config [file join $work edge_config.toml]]]
+} -result {{# Generated by char/edge.tcl from a run; do not edit.} {{0.0 0} {10.0 0.5} {30.0 1}}}
 
 test char-lef-size {a LEF without SIZE fails} -body {
     char::read_lef [case no_size.lef] cml_buf_x1
@@ -509,8 +631,9 @@ test char-assemble-stale {a group characterised at other conditions fails the li
 } -match glob -result {1 {assemble: */cml_bias/ss/cml_bias.lib was not characterised at ss*}}
 
 # INDEPENDENT COMPARISON
-# A flat deck of its own, with the cell, its fixture and one load point;
-# ngspice writes the waves and the crossings are found here.
+# A flat deck of its own, with the cell, its fixture and one load point,
+# driven by the declared edge; ngspice writes the waves and the crossings
+# are found here.
 proc crossing {times volts level rising} {
     for {set at 1} {$at < [llength $times]} {incr at} {
         set before [expr {[lindex $volts $at-1] - $level}]
@@ -550,16 +673,29 @@ test char-independent-tt {a delay and a slew of cml_buf_x1 at tt, from waves, ag
         expr {[lindex [char::liberty_attribute $library $name] 0] / 100.0}
     }]
     lassign $shares input_share output_share lower_share upper_share
-    set ramp [expr {$slew * 1e-9 / ($upper_share - $lower_share)}]
+    # input edge from the declared table, its slew thresholds the slew apart
+    set table [char::waveform $config]
+    if {[llength $table] == 0} {set table {{0 0} {1 1}}}
+    set table_times [lmap point $table {lindex $point 0}]
+    set table_shares [lmap point $table {lindex $point 1}]
+    set lower_time [crossing $table_times $table_shares $lower_share 1]
+    set upper_time [crossing $table_times $table_shares $upper_share 1]
+    set scale [expr {$slew * 1e-9 / ($upper_time - $lower_time)}]
     set start 0.2e-9
+    set rising {}
+    set falling {}
+    foreach time $table_times share $table_shares {
+        set at [format %.6e [expr {$start + ($time - [lindex $table_times 0]) * $scale}]]
+        lappend rising $at [expr {$low + $share * ($high - $low)}]
+        lappend falling $at [expr {$high - $share * ($high - $low)}]
+    }
     set lines [list "* independent check" {*}[char::model_lines $corner] ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]
     foreach cell_name {cml_buf_x1 cml_bias} {
         lappend lines ".include \"[file normalize [format $char::extracted $cell_name]]\""
     }
     lappend lines "xdut a a_b y y_b vbn vbp stby vdd vss cml_buf_x1" "vvdd vdd 0 [dict get $corner vdd]" "vvss vss 0 0" \
         "vstby stby 0 [char::volts [dict get $settings bias STBY] $corner]" {*}[split [dict get $config library fixture] \n] \
-        "va a 0 pwl(0 $low $start $low [expr {$start + $ramp}] $high)" \
-        "va_b a_b 0 pwl(0 $high $start $high [expr {$start + $ramp}] $low)" \
+        "va a 0 pwl(0 $low $rising)" "va_b a_b 0 pwl(0 $high $falling)" \
         "cy y 0 ${load}p" "cy_b y_b 0 ${load}p" \
         ".control" "set num_threads=1" "set wr_singlescale" "tran 0.5p 2.5n 0 1p" "wrdata waves.txt v(a) v(y)" \
         "echo \"$char::end_marker\"" "quit" ".endc" ".end"

@@ -1,0 +1,4 @@
+kit = "ihp-sg13g2"
+
+[models]
+waveform = [[0, 0], [1, 0.7], [3, 0.99]]

@@ -21,6 +21,7 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 |---|---|
 | `make` | builds every cell and view (netlists, layouts, LEF, extracted netlists, Liberty), installs the LEF and Liberty into lef/ and lib/, and regenerates the report tables in doc/ |
 | `make test` | builds every view under build/, runs the project's own tests, then `signoff run` on each configuration, then prints signoff/pending |
+| `make edge` | takes the input edge of characterisation again from the extracted cml_buf_x1 and rewrites signoff/edge.toml (committed, so a build does not run it) |
 | `make corners` | runs every bench and spec row at the corners beyond CI (benches/corners.toml, through `signoff run --only spec`) and regenerates doc/corners.md |
 
 `make -j` spreads layouts, extractions and characterisation over the cores. Every step writes under build/.
@@ -44,4 +45,4 @@ The locked part of the specification (kinds, kit, corners and the acceptance row
 | tclsh with tcllib | 8.6.16, tcllib 2.0 | characterisation, reports and tests |
 | Python | 3.11 or newer | tomllib reads the configuration |
 
-The PDK is IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2`, with the kit's Magic device generators, xschem symbols and ngspice models. .ci/run installs the Debian packages it uses where they are missing and then calls `make test`.
+The PDK is IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2`, with the kit's Magic device generators, xschem symbols and ngspice models. .ci/run installs the Debian packages it uses where they are missing, calls `make test`, and ends with the count of test cases over every tcltest file that ran, as a line `N passed, N failed` (tests/count.tcl). A test file whose totals are missing or garbled fails the run.
