@@ -9,8 +9,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 CONFIGS := signoff/abba_latch.toml
 LIBRARY := signoff/abba_latch.toml
-CELLS := cml_bias cml_buf_x1 cml_dlatch_r cml_dlatch_p
-TIMED_CELLS := cml_buf_x1 cml_dlatch_r cml_dlatch_p
+CELLS := cml_bias cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep
+TIMED_CELLS := cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep
 CORNERS := tt ss
 LAYOUT_LIB := tech/template.tcl $(wildcard layout/lib/*.tcl layout/lib/*.py)
 
@@ -19,7 +19,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
-BENCHES := bias buffer latch latch_p rail
+BENCHES := bias buffer latch latch_p latch_r_sleep rail divider standby wake
 
 .PHONY: all views install report corners edge test checks unit test-files signoff clean
 
@@ -66,15 +66,24 @@ build/template.spice: tech/template_spice.tcl tech/template.tcl $(CELLS:%=lef/%.
 BENCH_RUNS := $(BENCHES:%=build/benches/layout/%.done)
 SCHEMATIC_RUNS := build/benches/schematic/bias.done build/benches/schematic/buffer.done
 
+# signoff sim exits 1 when a row is missed, which the sign-off run judges
+# with signoff/pending; here a bench fails only when a run left no log
+# with figures.
 define simulate
 	@mkdir -p $(@D)
-	signoff sim $(LIBRARY) $* $(1) > $(@D)/$*.txt 2>&1 || { tail -5 $(@D)/$*.txt; exit 1; }
-	@rm -rf $(@D)/$* && cp -r build/signoff/abba_latch.sim.$*/spec/$* $(@D)/$*
+	@rm -rf build/signoff/abba_latch.sim.$* $(@D)/$*
+	-signoff sim $(LIBRARY) $* $(1) > $(@D)/$*.txt 2>&1
+	@cp -r build/signoff/abba_latch.sim.$*/spec/$* $(@D)/$* || { tail -5 $(@D)/$*.txt; exit 1; }
 	@for folder in $(@D)/$*/*/; do cp build/signoff/abba_latch.sim.$*/spice/.spiceinit $$folder; done
+	@tclsh report/runs.tcl $(@D)/$* || { tail -5 $(@D)/$*.txt; exit 1; }
 	@touch $@
 endef
 
 build/benches/layout/%.done: benches/%.sp $(wildcard benches/*.inc) $(EXTRACTED) $(LIBRARY) build/template.spice
+	$(call simulate,)
+
+# a bench that is a script
+build/benches/layout/%.done: benches/%.tcl $(EXTRACTED) $(LIBRARY) build/template.spice
 	$(call simulate,)
 
 build/benches/schematic/%.done: build/benches/layout/%.done $(NETLISTS)
@@ -90,6 +99,8 @@ report: install $(BENCH_RUNS)
 	    "\`signoff sim $(LIBRARY) BENCH\` $(RUN_TEXT)"
 	tclsh report/study.tcl doc/report.md build/benches/layout $(LIBRARY) \
 	    "\`signoff sim $(LIBRARY) BENCH\` $(RUN_TEXT)"
+	tclsh report/standby.tcl doc/report.md build/benches/layout \
+	    "\`signoff sim $(LIBRARY) standby\` $(RUN_TEXT)"
 
 # CORNERS BEYOND CI
 # The command exits 1 when a row fails that signoff/pending does not list;
@@ -133,7 +144,8 @@ checks: unit signoff
 
 # Every file runs, also after one fails, so that .ci/run can count them all.
 TESTS := tests/count.test tests/template.test tests/report.test tests/study.test \
-    tests/char.test tests/figures.test tests/independent.test
+    tests/char.test tests/figures.test tests/independent.test tests/divider.test \
+    tests/standby.test tests/wake.test
 
 unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS)
 	@status=0; for file in $(TESTS); do echo "tclsh $$file"; tclsh $$file || status=1; done; exit $$status

@@ -43,5 +43,18 @@ namespace eval char {
                 {min_pulse_width CLK CLK}
             }
         }
+        cml_dlatch_r_sleep {
+            functions {Q IQ Q_b IQN}
+            latch {states {IQ IQN} enable CLK data_in D}
+            arcs {
+                {combinational D Q positive_unate}
+                {combinational D Q_b negative_unate}
+                {rising_edge CLK Q non_unate}
+                {rising_edge CLK Q_b non_unate}
+                {setup_falling CLK D}
+                {hold_falling CLK D}
+                {min_pulse_width CLK CLK}
+            }
+        }
     }
 }

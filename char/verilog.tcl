@@ -126,7 +126,22 @@ proc char::rewrite_specify {verilog library source} {
     set block [list "    $specify_begin" \
         "    // From $source; do not edit between these lines." \
         "    specify" {*}[specify_paths $library $cell] "    endspecify" "    $specify_end"]
-    set text [join [concat [lrange $lines 0 $begin-1] $block [lrange $lines $end+1 end]] \n]
+    set lines [concat [lrange $lines 0 $begin-1] $block [lrange $lines $end+1 end]]
+
+    # pulse width parameter
+    # A model that times its own wake-up (cml_dlatch_r_sleep) declares the
+    # CLK pulse width as a parameter, which follows the $width check.
+    set pattern {^(\s*parameter\s+real\s+pulse_ns\s*=\s*)[-+0-9.eE]+(\s*;.*)$}
+    set at [lsearch -regexp $lines $pattern]
+    if {$at >= 0} {
+        set width [lsearch -inline -regexp $block {\$width\(posedge CLK, }]
+        if {![regexp {\$width\(posedge CLK, ([0-9.]+)\)} $width -> value]} {
+            error "$verilog declares pulse_ns, but $cell has no pulse width check on CLK"
+        }
+        regexp $pattern [lindex $lines $at] -> head tail
+        lset lines $at "$head$value$tail"
+    }
+    set text [join $lines \n]
     set channel [open $verilog.part w]
     puts -nonewline $channel $text
     close $channel

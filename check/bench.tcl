@@ -19,6 +19,11 @@ namespace eval independent {
             drive {0 1 0.5e-9 0 1.8e-9 1} sources {{D D_b} {0 0 1.0e-9 1}}
             edge 1.8e-9 track 0.5e-9 end 3.0e-9
         }
+        cml_dlatch_r_sleep {
+            related {CLK CLK_b} output {Q Q_b} timing rising_edge table cell_rise
+            drive {0 1 0.5e-9 0 1.8e-9 1} sources {{D D_b} {0 0 1.0e-9 1}}
+            edge 1.8e-9 track 0.5e-9 end 3.0e-9
+        }
         cml_dlatch_p {
             related {CLK CLK_b} output {Q Q_b} timing rising_edge table cell_rise
             drive {0 1 0.5e-9 0 2.8e-9 1} sources {{D D_b} {0 0 1.0e-9 1}}

@@ -98,8 +98,8 @@ Each case was run with the shortest simulation that shows it, where its part exi
    * - 2
      - The Verilog model of a sleep latch ends its x on the first CLK pulse after STBY falls, before the tail has its current.
      - high
-     - The model keeps x until CLK has been high for its minimum pulse width after the worst published wake-up time, checked against the extracted latch in the wake-up bench.
-     - Sleep latches, step 4 (pending: plan:review:second_review_2).
+     - The model of cml_dlatch_r_sleep keeps x from STBY rising until CLK has been high for its minimum pulse width after the published wake-up time of 100 ns. The wake-up bench runs the model in Icarus Verilog with the stimulus of the extracted latch and compares the two.
+     - Rows wake_model_margin_tt and wake_model_margin_ss (the model's first defined Q at or after the time the circuit's Q took to follow D), and the model's own cases in tests/wake.test. cml_dlatch_p_sleep joins in step 4.
    * - 3
      - Rails sized only for current density let VSS rise along a row and starve the far tails.
      - high
@@ -108,5 +108,45 @@ Each case was run with the shortest simulation that shows it, where its part exi
    * - 4
      - A VBN dip of 1/11 during a row wake-up cuts an always-on neighbour's tail by about 30%.
      - high
-     - The rail bench shows the tail moving 1.2% per mV of VBN against its source, so a 10% fall allows about 8 mV of dip. The neighbour's limit is a fall of at most 10%, and the sleep cells' decoupling is sized from it.
-     - Sleep latches and the row bench, step 4 (pending: plan:review:second_review_4).
+     - The rail bench shows the tail moving 1.2% per mV of VBN against its source, so a 10% fall allows about 8 mV of dip. The neighbour's limit is a fall of at most 10%. Decoupling alone would take about 8 pF a cell, so the wake is paced instead: the 2 um gates of the transmission gate let the tail gate charge over tens of ns, and the follower of cml_bias supplies the charge. In a sizing run at tt (the extracted twin's core with its tail gate moved to the switch), 24 um^2 of NMOS gate on VBN in place of 4 um^2 took the neighbour's fall only from 4.6% to 4.2%, so the cell's own decoupling stays small (1.5/3 um, 4.5 um^2).
+     - Rows wake_neighbour_fall_tt and wake_neighbour_fall_ss for one cml_dlatch_r_sleep waking beside an always-on cml_dlatch_r. The row of 16, and the VBN driver sized for it, come with the row bench in step 4 (pending: plan:review:second_review_4).
+
+Third round: the latch redrawn for speed
+----------------------------------------
+
+The third round reviewed the change that makes the latch core faster. Each finding is listed with what we changed and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 4 um track pair pushes the clock device into triode (0.052 V at tt against the 0.07 V row), and narrower hold pairs lose their state.
+     - high
+     - The pair widths stay at 8 um, and the speed is taken from the layout. Every pair unit is a two-finger 2/0.13 um device with its drain between the fingers, the units of a pair stand A B B A in one diffusion strip sharing their sources, and the dummy at each end shares the end source with its gate and outer diffusion on VSS. The tail row is drawn the same way. Q and Q_b run short and side by side.
+     - The latch rows of both latches (latch_clock_vds_*, latch_tail_vds_*, latch_hold_margin_*) stay binding and pass. The extracted wiring on Q fell from 20.7 fF to 5.6 fF in cml_dlatch_r and from 22.6 fF to 7.9 fF in cml_dlatch_p, and CLK to Q at tt from 131.7 ps to 85.9 ps and from 134.3 ps to 87.1 ps (benches/latch.inc). The dummies' outer diffusion sits on VSS because Magic gives a dummy tied to the strip's source the whole net's diffusion again; each dummy is now an off device from ts, hs or tail to VSS, listed in the schematics.
+   * - 2
+     - The kit divider never toggles at CML levels, so a ratio to it would compare with zero.
+     - high
+     - The sg13g2_dfrbp_1 divider (Q_N to D, extracted by ``signoff extract``) is clocked by a rail-to-rail sine over the same list, a divider that never divides fails the bench, and the ratio row asks for 1.5 at tt.
+     - benches/divider.tcl and the rows divider_kit_ratio_r and divider_kit_ratio_p. The kit divider divides up to 3 GHz at tt, so the rows measure 1.33 and 1.0 and are listed in signoff/pending.
+   * - 3
+     - The toggle rate was not defined: a slow sine makes the divider self-oscillate, and a period-only check passes with 185 mV per side.
+     - medium
+     - A point divides when every output period of a steady window is within 2% of twice the clock period and the differential output reaches 350 mV peak to peak into the next latch. The rate is the highest point up to which every point from 2 GHz divides, the lowest dividing point is its own figure, and a square clock from cml_buf_x1 must divide at 0.1 and 1 GHz.
+     - tests/divider.test checks the arithmetic (a period just past 2%, a swing just under 350 mV, a list that fails in the middle, missing and garbled logs) and repeats the tt rate with the divider clocked through a real cml_buf_x1 just below and above it.
+   * - 4
+     - The divider benches would not fit the CI budget.
+     - medium
+     - The whole list runs at tt only; at ss the bench goes up from 2 GHz to the first point that fails. High frequencies run fewer cycles.
+     - The first complete run of the bench took 4 min 35 s of wall time and 383 s of CPU on 2 cores (``signoff sim`` of the divider bench at tt and ss), inside the 8 minutes of the budget.
+   * - 5
+     - A real buffer edge is not accepted as ``[models] waveform`` because it first dips.
+     - low
+     - char/edge.tcl takes the edge from its last upward crossing of share 0 before 50% and keeps it rising with a running maximum. The dip it removes is 2.5% of the swing at tt (8.9 mV), larger than the 0.1% the review expected, because the driving buffer's coupling bump passes on.
+     - signoff/edge.toml, the tests char-waveform-* and char-edge-* of tests/char.test, and the arcs check, which passes at tt and ss with the declared edge. The independent bench now agrees with the tables within 2.1%.

@@ -43,6 +43,35 @@ set tables {
         "Hold margin against an opposing D"         latch_p hold_margin         V/V %.3f
         "CLK to Q, Q falling, into one cml_buf_x1"  latch_p clk_q_ps            ps  %.1f
     }
+    {cml_dlatch_r_sleep} cml_dlatch_r_sleep {tt ss_temp_-40 ss_temp_125} {
+        "Single-ended swing"                        latch_r_sleep swing_mv      mV  %.0f
+        "Tail current"                              latch_r_sleep tail_ua       uA  %.1f
+        "Tail VDS, least of track and hold"         latch_r_sleep tail_vds_v    V   %.3f
+        "Clock-pair VDS, least of track and hold"   latch_r_sleep clock_vds_v   V   %.3f
+        "Hold margin against an opposing D"         latch_r_sleep hold_margin   V/V %.3f
+        "CLK to Q, Q falling, into one cml_buf_x1"  latch_r_sleep clk_q_ps      ps  %.1f
+        "Wake-up, STBY falling to 90% tail current" wake   wake_tail_ns         ns  %.1f
+        "Wake-up, STBY falling to Q following D"    wake   wake_q_ns            ns  %.1f
+        "Tail-current fall of an always-on neighbour" wake neighbour_fall       A/A %.3f
+        "VBN dip while it wakes"                    wake   vbn_dip_mv           mV  %.2f
+    }
+    {Standby current, STBY asserted} none {tt_temp_27 tt_temp_125 ss_temp_27 ss_temp_125} {
+        "cml_dlatch_r_sleep"                        standby r_sleep_na          nA  %.3g
+        "cml_dlatch_r"                              standby r_ua                uA  %.1f
+        "cml_dlatch_p"                              standby p_ua                uA  %.1f
+        "cml_bias, own supply besides IREF"         standby bias_ua             uA  %.1f
+        "sg13g2_dlhq_1, for comparison"             standby kit_na              nA  %.3g
+    }
+    {Dividers of two latches, sine clock at the CML levels} none {tt ss_temp_-40 ss_temp_125} {
+        "Toggle rate, cml_dlatch_r"                 divider rate_r_ghz          GHz %g
+        "Toggle rate, cml_dlatch_p"                 divider rate_p_ghz          GHz %g
+    }
+    {Dividers at tt, with the kit's for comparison} none {tt} {
+        "Lowest dividing point, cml_dlatch_r"       divider lowest_r_ghz        GHz %g
+        "Lowest dividing point, cml_dlatch_p"       divider lowest_p_ghz        GHz %g
+        "Toggle rate, sg13g2_dfrbp_1 (rail-to-rail sine)" divider rate_kit_ghz  GHz %g
+        "Lowest dividing point, sg13g2_dfrbp_1"     divider lowest_kit_ghz      GHz %g
+    }
     {Rails (two rows of cml_buf_x1 sharing one rail)} none {tt ss} {
         "VSS rise, four x1 widths between straps"   rail   vss_rise_mv          mV  %.2f
         "Tail current lost by the middle cell"      rail   tail_drop_pct        %   %.2f

@@ -25,6 +25,9 @@ proc figures::read_log {path} {
 proc figures::of {folder bench where name} {
     variable logged
     set path [file join $folder $bench $where run.log]
+    # a command bench leaves its figures in command.log
+    set command [file join $folder $bench $where command.log]
+    if {![file exists $path] && [file exists $command]} {set path $command}
     if {![info exists logged($path)]} {set logged($path) [read_log $path]}
     return [get $logged($path) $name $path]
 }

@@ -82,5 +82,22 @@ foreach {label name unit format} $rows {
 }
 lappend lines ""
 
+# DIVIDERS
+# Two latches of a kind as master and slave, clocked by a sine at the CML
+# levels; the kit's divider runs at tt only, rail to rail.
+set dividers {cml_dlatch_r r cml_dlatch_p p}
+lappend lines "Toggle rates of a divider of two latches of each kind, from the divider bench of the same run." "" \
+    "$header Unit |" "$rule---|"
+foreach {cell key} $dividers {
+    set values [lmap where $wheres {format %g [figures::of $logs divider $where rate_${key}_ghz]}]
+    lappend lines "| Toggle rate | $cell | [join $values { | }] | GHz |"
+}
+set kit_rate [figures::of $logs divider tt rate_kit_ghz]
+set lowest [lmap {cell key} $dividers {format "%g GHz (%s)" [figures::of $logs divider tt lowest_${key}_ghz] $cell}]
+lappend lines "" [format "At tt the divider of the kit's sg13g2_dfrbp_1, clocked rail to rail, divides from %g GHz up to %g GHz, so the CML dividers reach %s times its rate. The CML dividers divide from %s upward." \
+    [figures::of $logs divider tt lowest_kit_ghz] $kit_rate \
+    [join [lmap {cell key} $dividers {format %g [figures::of $logs divider tt ratio_$key]}] " and "] \
+    [join $lowest " and "]] ""
+
 # DOCUMENT
 figures::replace_section $document report/study.tcl $lines

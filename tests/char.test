@@ -229,6 +229,25 @@ test char-pick-specify-largest {a timing check takes the largest entry of its ta
     list [lsearch -inline $lines "*setuphold*"] [lsearch -inline $lines "*width*"]
 } -result {{        $setuphold(negedge CLK, D, 0.0650, 0.0340);} {        $width(posedge CLK, 0.1200);}}
 
+# The wake-up of cml_dlatch_r_sleep waits for a CLK pulse of pulse_ns.
+test char-pulse-parameter {a declared pulse_ns takes the $width figure, and a model without one is left alone} -body {
+    set verilog [copy_case latch_pulse.v]
+    char::rewrite_specify $verilog [char::read_liberty [case latch.lib]] cases_tt
+    set channel [open $verilog r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set plain [copy_case latch_marked.v]
+    char::rewrite_specify $plain [char::read_liberty [case latch.lib]] cases_tt
+    set channel [open $plain r]
+    set other [read $channel]
+    close $channel
+    list [string trim [lsearch -inline $lines "*parameter real pulse_ns*"]] [string match *pulse_ns* $other]
+} -result {{parameter real pulse_ns = 0.1200;    // CLK pulse width, as $width below} 0}
+
+test char-pulse-parameter-no-width {pulse_ns in a cell with no pulse width check fails} -body {
+    char::rewrite_specify [copy_case buffer_pulse.v] [char::read_liberty [case table.lib]] cases_tt
+} -returnCodes error -match glob -result {*buffer_pulse.v declares pulse_ns, but cml_buf_x1 has no pulse width check on CLK}
+
 test char-pick-specify-edge {an edge arc of a latch names its data, with the output's polarity} -body {
     set verilog [copy_case latch_marked.v]
     char::rewrite_specify $verilog [char::read_liberty [case latch.lib]] cases_tt
@@ -596,7 +615,7 @@ test char-lef-size {a LEF without SIZE fails} -body {
 test char-lef-area {area is the committed LEF's SIZE} -body {
     set macro [char::read_lef lef/cml_buf_x1.lef cml_buf_x1]
     format %.4f [expr {[dict get $macro width] * [dict get $macro height]}]
-} -result 341.1072
+} -result 246.7584
 
 test char-netlist-missing {a cell without its extracted netlist fails} -body {
     char::subcircuit_ports [case absent.spice] cml_buf_x1

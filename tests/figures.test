@@ -96,6 +96,15 @@ proc netlist_size {cell device key} {
     return [string map {u e-6} $value]
 }
 
+# Mirror fingers of a device: its multiplier times its gate count.
+proc netlist_fingers {cell device} {
+    set text [read_file [file join $::root build netlist $cell.spice]]
+    if {![regexp -line "^X$device .* m=(\\S+)" $text -> multiplier]} {error "$cell: no m on $device"}
+    set gates 1
+    regexp -line "^X$device .* ng=(\\S+)" $text -> gates
+    return [expr {$multiplier * $gates}]
+}
+
 proc reference_current {deck} {
     if {![regexp -line {^iref \S+ \S+ (?:dc )?([0-9.]+)u} [read_file [file join $::root benches $deck]] -> value]} {
         error "$deck: no IREF source"
@@ -106,7 +115,7 @@ proc reference_current {deck} {
 # HAND CALCULATIONS
 # The tail copies IREF by the unit ratio of tail to master.
 test tail-ratio {tail current against IREF times the unit ratio} -body {
-    set ratio [expr {[netlist_size cml_buf_x1 MT m] / [netlist_size cml_bias MM m]}]
+    set ratio [expr {double([netlist_fingers cml_buf_x1 MT]) / [netlist_fingers cml_bias MM]}]
     set expected [expr {[reference_current buffer.sp] * $ratio * 1e6}]
     set result {}
     foreach corner {tt ss} {
@@ -146,8 +155,8 @@ test follower-current {VBN part of the cml_bias supply current against IREF} -bo
 # reference, two under the replica, one under the amplifier and one under
 # the follower. A unit carries a tenth of an x1 tail.
 test vbp-part-units {VBP part of the cml_bias supply current against its mirror units} -body {
-    set units [expr {[netlist_size cml_bias MVS m] + [netlist_size cml_bias MPS m] + [netlist_size cml_bias MAT m] + [netlist_size cml_bias MFS m]}]
-    set per_unit [expr {1.0 / [netlist_size cml_buf_x1 MT m]}]
+    set units [expr {[netlist_fingers cml_bias MVS] + [netlist_fingers cml_bias MPS] + [netlist_fingers cml_bias MAT] + [netlist_fingers cml_bias MFS]}]
+    set per_unit [expr {1.0 / [netlist_fingers cml_buf_x1 MT]}]
     set result [list $units]
     foreach corner {tt ss} {
         set expected [expr {$units * $per_unit * [value $bias $corner tail_ua]}]

@@ -1,136 +1,176 @@
 namespace eval parts {
-    # TAIL MIRROR UNIT
+    # UNITS
+    # A cell draws its tail and pairs from two-finger units of these
+    # fingers in shared strips. cml_bias places one-finger units of the same
+    # sizes at the two pitches.
     variable tail_w 4.0
     variable tail_l 0.5
     variable tail_pitch 1.44
-
-    # PAIR UNIT
     variable pair_w 2.0
     variable pair_l 0.13
     variable pair_pitch 1.08
-    variable segment_gap 0.3
+    variable strip_gap 0.7    ;# outer strip to outer strip of the next pair
 
     # FLOORPLAN
-    variable row_x0 0.9
+    variable link_x 0.9
+    variable row_x0 1.45
     variable ring_x0 0.27
     variable tail_strap_y 3.0
-    variable drain_bus_y {7.70 8.22}
-    variable strap_y {8.95 9.60 10.25}
-    variable pair_bottom 8.6
-    variable gate_bus_step 0.565
-    variable ring_top 12.05
+    variable drain_bus_y {8.70 10.20}
+    variable strap_y {10.75 11.40 12.05}
+    variable pair_bottom 10.5
+    variable gate_bus_step 0.8
+    variable ring_top 14.0
+    variable wire_width 0.2   ;# Metal2 buses and straps, the layer's least width
 
     # PMOS LOADS
     # Centre-line distances that clear a via's Metal1 pad: from a vertical
-    # line to the next, and from a line to the n+ ring.
+    # line to the next, and from a line to the n+ ring. The loads stand
+    # where the second level of pmos_bus_y puts them, and the lower drain
+    # bus passes under the near load on the first.
+    variable pmos_bus_y {7.70 8.22}
     variable line_clearance 0.47
     variable ring_clearance 0.405
 }
 
-proc parts::unit {w l} {
-    return [draw::device sg13_lv_nmos w $w l $l nf 1 guard 0 topc 1 botc 0 \
-        viasrc 0 viadrn 0 viagate 0]
+proc parts::unit {w l {fingers 1} {coverage 100}} {
+    return [draw::device sg13_lv_nmos w $w l $l nf $fingers guard 0 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 diffcov $coverage]
 }
 
 # TAIL ROW
-# Units on the VBN track, sources to VSS, drains to a Metal2 strap.
-proc parts::tail_row {pattern x0} {
+# One strip on the VBN track, sources to VSS, drains to a Metal2 strap.
+# Every terminal of a dummy is on VSS.
+# With gates "line" the gate pads get no via, and the caller joins them
+# on a line of its own.
+proc parts::tail_row {pattern x0 {gates track}} {
     variable tail_w
     variable tail_l
-    variable tail_pitch
     variable tail_strap_y
-    set unit [unit $tail_w $tail_l]
     set vbn_y [template::track_y VBN]
-    set units [draw::unit_row tail $unit $pattern $x0 $tail_pitch [expr {$vbn_y - 0.065}]]
-    set first {}
-    foreach entry $units {
-        lassign $entry group points
-        draw::strip_to $points S 0
-        if {$group eq "D"} {
-            draw::strip_to $points D 0
-            draw::tie_dummy $points $tail_w
-            continue
-        }
-        draw::gate_via_up $points
-        draw::via12 [draw::xof $points D] $tail_strap_y
-        if {$first eq ""} {set first [draw::xof $points D]}
+    set pad_y [expr {$vbn_y - 0.065}]
+    set strip [draw::strip tail [unit $tail_w $tail_l 2] [unit $tail_w $tail_l] $pattern $x0 $pad_y]
+    set y [dict get $strip y]
+
+    foreach x [draw::strip_sources $strip] {
+        draw::vwire metal1 $x $y 0 0.26
     }
-    lassign [draw::bbox $unit] bx0 by0 bx1 by1
-    set right [expr {$x0 + ([llength $units] - 1) * $tail_pitch + $bx1 - $bx0}]
-    return [dict create units $units first $first right $right]
+    set drains {}
+    foreach entry [dict get $strip units] {
+        lassign $entry group left drain right gate_left gate_right
+        foreach gate [list $gate_left $gate_right] {
+            if {$gates eq "track"} {draw::via12 $gate $vbn_y}
+            draw::rect metal1 [expr {$gate - 0.145}] [expr {$pad_y - 0.08}] [expr {$gate + 0.145}] [expr {$pad_y + 0.26}]
+        }
+        draw::via12 $drain $tail_strap_y
+        lappend drains $drain
+    }
+
+    # dummies
+    # The tie climbs the outer strip and turns onto the gate pad, which
+    # keeps it clear of the shared strip and of the next gate's via.
+    foreach entry [dict get $strip dummies] {
+        lassign $entry outer shared gate
+        draw::vwire metal1 $outer 0 [expr {$pad_y + 0.08}] 0.26
+        draw::hwire metal1 $pad_y $outer $gate 0.16
+    }
+    return [dict create strip $strip drains $drains right [expr {[dict get $strip right] + 0.15}]]
 }
 
 # PAIR ROW
-# Segments of one pair unit side by side. Each segment is a dict with its
-# pattern (A and B units, D dummies) and the nets of its terminals:
-# gate_a, gate_b, drain_a, drain_b and source. A drain or source net that
+# One strip for each pair, left to right. Each segment is a dict with its
+# pattern (A and B units between two dummies) and the nets of its
+# terminals: gate_a, gate_b, drain_a, drain_b and source. A drain net that
 # names a drain bus (buses, lowest first) reaches it by a strip running
 # down under the row; a net that names a strap (straps, lowest first) gets
 # a via on the strip inside the row. Gates of group A sit on a Metal2 bus
 # at the pad line, those of group B on a bus one step above, reached on
-# Metal1. Dummies join the source net.
+# Metal1. A dummy's outer strip and gate climb to the ring on VSS.
+# Its outer strip is not tied to the shared source, because Magic gives a
+# device whose source and drain are one net the whole net's diffusion.
+# A segment may also give the contact coverage of its strips in percent
+# (coverage); Metal1 then covers only the contacts, and a via outside them
+# is reached by a Metal1 spur from the strip.
 proc parts::pair_row {segments buses straps x0} {
     variable pair_w
     variable pair_l
-    variable pair_pitch
-    variable segment_gap
+    variable strip_gap
     variable drain_bus_y
     variable strap_y
     variable pair_bottom
     variable gate_bus_step
-    set unit [unit $pair_w $pair_l]
-    set terminals [draw::terminals $unit]
-    set pad_y [expr {$pair_bottom + [draw::yof $terminals G] - [draw::yof $terminals D] + $pair_w / 2.0}]
+    variable ring_top
+    set fingers [draw::fingers [unit $pair_w $pair_l 2] 2]
+    set pad_y [expr {$pair_bottom + [draw::yof $fingers G0] - [draw::yof $fingers D0] + $pair_w / 2.0}]
     set bus_a [expr {$pad_y + 0.065}]
     set bus_b [expr {$bus_a + $gate_bus_step}]
-    lassign [draw::bbox $unit] bx0 by0 bx1 by1
-    set unit_width [expr {$bx1 - $bx0}]
 
     set levels [dict create]
     foreach net $buses y $drain_bus_y {if {$net ne ""} {dict set levels $net [list bus $y]}}
     foreach net $straps y $strap_y {if {$net ne ""} {dict set levels $net [list strap $y]}}
+    foreach segment $segments {
+        foreach key {drain_a drain_b source} {
+            if {![dict exists $levels [dict get $segment $key]]} {error "net [dict get $segment $key] has no bus or strap"}
+        }
+    }
 
     set vias [dict create]
     set placed {}
     set x $x0
     set index 0
     foreach segment $segments {
-        set units [draw::unit_row pair$index $unit [dict get $segment pattern] $x $pair_pitch $pad_y]
+        set coverage [expr {[dict exists $segment coverage] ? [dict get $segment coverage] : 100}]
+        set unit [unit $pair_w $pair_l 2 $coverage]
+        set dummy [unit $pair_w $pair_l 1 $coverage]
+        set strip [draw::strip pair$index $unit $dummy [dict get $segment pattern] $x $pad_y]
+        set y [dict get $strip y]
+        set source [dict get $segment source]
         set gates [dict create A {} B {} D {}]
-        foreach entry $units {
-            lassign $entry group points
-            dict lappend gates $group [draw::xof $points G]
-            if {$group eq "D"} {
-                draw::tie_dummy $points $pair_w
-                set source [dict get $segment source]
-                lassign [dict get $levels $source] kind y
-                draw::via12 [draw::xof $points S] $y
-                dict lappend vias $source [draw::xof $points S]
-                continue
-            }
-            set group_name [string tolower $group]
-            foreach terminal {D S} net [list [dict get $segment drain_$group_name] [dict get $segment source]] {
-                if {![dict exists $levels $net]} {error "net $net has no bus or strap"}
-                lassign [dict get $levels $net] kind y
-                set tx [draw::xof $points $terminal]
-                if {$kind eq "bus"} {draw::strip_to $points $terminal $y}
-                draw::via12 $tx $y
-                dict lappend vias $net $tx
-            }
-            if {$group eq "A"} {
-                draw::gate_via_up $points
-            } else {
-                draw::vwire metal1 [draw::xof $points G] [draw::yof $points G] [expr {$bus_b + 0.145}] 0.26
-                draw::via12 [draw::xof $points G] $bus_b
+
+        # sources
+        lassign [dict get $levels $source] kind level
+        foreach tx [draw::strip_sources $strip] {
+            draw::vwire metal1 $tx $y $level 0.26
+            draw::via12 $tx $level
+            dict lappend vias $source $tx
+        }
+
+        # drains and gates
+        foreach entry [dict get $strip units] {
+            lassign $entry group left drain right gate_left gate_right
+            set net [dict get $segment drain_[string tolower $group]]
+            lassign [dict get $levels $net] kind level
+            draw::vwire metal1 $drain $y $level 0.26
+            draw::via12 $drain $level
+            dict lappend vias $net $drain
+            foreach gate [list $gate_left $gate_right] {
+                dict lappend gates $group $gate
+                if {$group eq "A"} {
+                    draw::via12 $gate $bus_a
+                    draw::rect metal1 [expr {$gate - 0.145}] [expr {$pad_y - 0.08}] [expr {$gate + 0.145}] [expr {$pad_y + 0.26}]
+                } else {
+                    draw::vwire metal1 $gate [expr {$pad_y - 0.08}] [expr {$bus_b + 0.145}] 0.26
+                    draw::via12 $gate $bus_b
+                }
             }
         }
-        set right [expr {$x + ([llength $units] - 1) * $pair_pitch + $unit_width}]
-        lappend placed [dict merge $segment [dict create units $units gates $gates left $x right $right]]
-        set x [expr {$right + $segment_gap + $pair_pitch - $unit_width}]
+
+        # dummies
+        foreach entry [dict get $strip dummies] {
+            lassign $entry outer shared gate
+            dict lappend gates D $gate
+            draw::vwire metal1 $outer $y [expr {$pad_y + 0.08}] 0.26
+            draw::hwire metal1 $pad_y $outer $gate 0.16
+            draw::vwire metal1 $gate [expr {$pad_y - 0.08}] $ring_top 0.26
+        }
+
+        set right [expr {[dict get $strip right] + 0.15}]
+        lappend placed [dict merge $segment [dict create strip $strip gates $gates left [expr {$x - 0.15}] right $right]]
+        set x [expr {[dict get $strip right] + $strip_gap}]
         incr index
     }
     return [dict create segments $placed vias $vias levels $levels bus_a $bus_a bus_b $bus_b \
-        right [expr {$x - $segment_gap - $pair_pitch + $unit_width}]]
+        right [expr {$x - $strip_gap + 0.15}]]
 }
 
 # Extent of the vias of a net, widened by a via's half width.
@@ -139,26 +179,32 @@ proc parts::via_span {row net} {
     return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]]
 }
 
-# Gate buses of one segment, each from its first gate to the given x.
-proc parts::gate_buses {row index end_a end_b} {
+# Gate buses of one segment, each from its first gate to the given x. A
+# bus that a pin stands on stays as wide as the pin and the via pads, so
+# that no notch opens between them.
+proc parts::gate_buses {row index end_a end_b {width 0.3}} {
     set segment [lindex [dict get $row segments] $index]
     set gates [dict get $segment gates]
-    draw::hwire metal2 [dict get $row bus_a] [expr {[tcl::mathfunc::min {*}[dict get $gates A]] - 0.145}] $end_a 0.3
-    draw::hwire metal2 [dict get $row bus_b] [expr {[tcl::mathfunc::min {*}[dict get $gates B]] - 0.145}] $end_b 0.3
+    draw::hwire metal2 [dict get $row bus_a] [expr {[tcl::mathfunc::min {*}[dict get $gates A]] - 0.145}] $end_a $width
+    draw::hwire metal2 [dict get $row bus_b] [expr {[tcl::mathfunc::min {*}[dict get $gates B]] - 0.145}] $end_b $width
     return $segment
 }
 
 # Input pins on a segment's gate buses. Bus A runs on to its pin, which
-# stands over the segment's right dummy; bus B ends on its own pin, which
-# stands over its last B gate.
+# stands over the segment's right dummy or, where bus B would come too
+# near, further right; bus B ends on its own pin, which stands over its
+# last B gate.
 proc parts::gate_pins {row index name_a name_b} {
     set segment [lindex [dict get $row segments] $index]
     set gates [dict get $segment gates]
-    set column_a [expr {int(floor([lindex [dict get $gates D] end] / $template::xgrid + 0.5))}]
-    set column_b [expr {int(floor([tcl::mathfunc::max {*}[dict get $gates B]] / $template::xgrid))}]
-    set xa [cell::column_x $column_a]
+    set last_b [tcl::mathfunc::max {*}[dict get $gates B]]
+    set column_b [expr {int(floor($last_b / $template::xgrid))}]
     set xb [cell::column_x $column_b]
-    gate_buses $row $index $xa [expr {max($xb, [tcl::mathfunc::max {*}[dict get $gates B]] + 0.145)}]
+    set end_b [expr {max($xb + 0.15, $last_b + 0.145)}]
+    set column_a [expr {int(floor([lindex [dict get $gates D] end] / $template::xgrid + 0.5))}]
+    while {[cell::column_x $column_a] - 0.15 < $end_b + 0.21} {incr column_a}
+    set xa [cell::column_x $column_a]
+    gate_buses $row $index $xa $end_b
     set low_a [expr {[dict get $row bus_a] - 0.15}]
     set low_b [expr {[dict get $row bus_b] - 0.15}]
     cell::signal_pin $name_a $column_a $low_a [expr {$low_a + $template::pin_min_length}]
@@ -167,25 +213,42 @@ proc parts::gate_pins {row index name_a name_b} {
 
 # TAIL NODE AND RING
 # The tail strap of the tail row and the tail strap of the pair row meet
-# on Metal1 right of both rows; the p+ ring encloses everything left of
-# the loads.
+# on a Metal1 link left of both rows; the p+ ring encloses everything left
+# of the loads.
 proc parts::tail_link {tail row net link_x} {
     variable tail_strap_y
+    variable wire_width
     lassign [dict get $row levels $net] kind strap
-    draw::hwire metal2 $tail_strap_y [expr {[dict get $tail first] - 0.145}] [expr {$link_x + 0.145}] 0.3
+    set drains [dict get $tail drains]
+    draw::hwire metal2 $tail_strap_y [expr {min($link_x, [tcl::mathfunc::min {*}$drains]) - 0.145}] \
+        [expr {max($link_x, [tcl::mathfunc::max {*}$drains]) + 0.145}] $wire_width
     draw::via12 $link_x $tail_strap_y
     draw::vwire metal1 $link_x $tail_strap_y $strap 0.26
     draw::via12 $link_x $strap
-    draw::hwire metal2 $strap [lindex [via_span $row $net] 0] [expr {$link_x + 0.145}] 0.3
-    draw::netlabel $net metal2 [expr {$link_x - 0.5}] $tail_strap_y
+    lassign [via_span $row $net] low high
+    draw::hwire metal2 $strap [expr {min($low, $link_x - 0.145)}] [expr {max($high, $link_x + 0.145)}] $wire_width
+    draw::netlabel $net metal2 [lindex $drains 0] $tail_strap_y
 }
 
+# A strap runs from source to source over every strip it has a via in,
+# so that both units of a pair see the same metal above them.
 proc parts::straps {row nets} {
-    dict for {net span} [dict get $row vias] {
+    variable wire_width
+    dict for {net xs} [dict get $row vias] {
         if {$net ni $nets} continue
         lassign [dict get $row levels $net] kind y
-        draw::hwire metal2 $y {*}[via_span $row $net] 0.3
-        draw::netlabel $net metal2 [expr {[lindex [via_span $row $net] 0] + 0.3}] $y
+        lassign [via_span $row $net] low high
+        foreach segment [dict get $row segments] {
+            set sources [draw::strip_sources [dict get $segment strip]]
+            set first [expr {[lindex $sources 0] - 0.145}]
+            set last [expr {[lindex $sources end] + 0.145}]
+            if {$low < $last && $high > $first} {
+                set low [expr {min($low, $first)}]
+                set high [expr {max($high, $last)}]
+            }
+        }
+        draw::hwire metal2 $y $low $high $wire_width
+        draw::netlabel $net metal2 [expr {$low + 0.3}] $y
     }
 }
 
@@ -195,17 +258,26 @@ proc parts::ring {right} {
     draw::ring $ring_x0 0 $right $ring_top
 }
 
+# Drain buses on the given levels, each from its start to its end.
+proc parts::drain_buses {levels start_lower start_upper end_lower end_upper} {
+    variable wire_width
+    lassign $levels lower upper
+    draw::hwire metal2 $lower [expr {$start_lower - 0.145}] $end_lower $wire_width
+    draw::hwire metal2 $upper [expr {$start_upper - 0.145}] $end_upper $wire_width
+}
+
 # LOADS
 # Two rppd loads stand right of the ring with their upper heads under the
-# VDD rail. The lower drain bus ends on the near load, the upper one on
-# the far load; output pins stand on the buses.
+# VDD rail. The lower drain bus runs on from start_lower to the near load,
+# the upper one from start_upper to the far load. Returns the right edge
+# of the far load.
 proc parts::rppd_length {ohm width} {
     # R = 260 Ohm/sq x l / w + 2 x 35 Ohm um / w
     set length [expr {($ohm - 2 * 35.0 / $width) * $width / 260.0}]
     return [draw::snap $length]
 }
 
-proc parts::loads {row ring_x1 name_lower name_upper ohm width column_lower column_upper} {
+proc parts::loads {ring_x1 ohm width start_lower start_upper} {
     variable drain_bus_y
     set length [rppd_length $ohm $width]
     set load [draw::device rppd w $width l $length bar 0 guard 0 vias 0]
@@ -228,24 +300,8 @@ proc parts::loads {row ring_x1 name_lower name_upper ohm width column_lower colu
     draw::via12 $near_x $lower
     draw::via12 $far_x $upper
     draw::vwire metal1 $far_x [draw::yof $far R2] $upper 0.3
-    outputs $row $name_lower $name_upper $column_lower $column_upper [expr {$near_x + 0.145}] [expr {$far_x + 0.145}]
-}
-
-# Drain buses from the pair row to the given ends, with the output pins
-# standing on them.
-proc parts::outputs {row name_lower name_upper column_lower column_upper end_lower end_upper} {
-    variable drain_bus_y
-    lassign $drain_bus_y lower upper
-    draw::hwire metal2 $lower [expr {min([cell::column_x $column_lower] - 0.15, [lindex [via_span $row $name_lower] 0])}] \
-        $end_lower 0.3
-    draw::hwire metal2 $upper [expr {min([cell::column_x $column_upper] - 0.15, [lindex [via_span $row $name_upper] 0])}] \
-        $end_upper 0.3
-
-    # output pins
-    set low_lower [expr {$lower - 0.15}]
-    set low_upper [expr {$upper - 0.15}]
-    cell::signal_pin $name_lower $column_lower $low_lower [expr {$low_lower + $template::pin_min_length}] output
-    cell::signal_pin $name_upper $column_upper $low_upper [expr {$low_upper + $template::pin_min_length}] output
+    drain_buses $drain_bus_y $start_lower $start_upper [expr {$near_x + 0.145}] [expr {$far_x + 0.145}]
+    return [expr {$far_x + ($bx1 - $bx0) / 2.0}]
 }
 
 # PMOS LOADS
@@ -254,11 +310,14 @@ proc parts::outputs {row name_lower name_upper column_lower column_upper end_low
 # has its drain comb on Metal1 to the west, its gate line to the east and
 # its sources on a Metal2 spine over the strips. The lower drain bus runs
 # under the near load to the far one, so the two buses never cross.
-proc parts::pmos_loads {row ring_x1 name_lower name_upper load column_lower column_upper} {
+proc parts::pmos_loads {ring_x1 load start_lower start_upper} {
+    variable pmos_bus_y
     variable drain_bus_y
     variable line_clearance
     variable ring_clearance
-    lassign $drain_bus_y lower upper
+    variable wire_width
+    lassign $pmos_bus_y lower anchor
+    lassign $drain_bus_y row_lower upper
     set fingers [dict get $load fingers]
     set device [draw::device sg13_lv_pmos w [dict get $load width] l [dict get $load length] nf $fingers \
         guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
@@ -286,7 +345,7 @@ proc parts::pmos_loads {row ring_x1 name_lower name_upper load column_lower colu
     set near_x [expr {$ring_x0 + $ring_clearance - $spine_offset}]
     set far_x [expr {$near_x + $gate_offset - $spine_offset + $line_clearance}]
     set ring_x2 [expr {$far_x + $gate_offset + $ring_clearance}]
-    set y [expr {$upper - $bottom_strip}]
+    set y [expr {$anchor - $bottom_strip}]
     set ring_y0 [expr {[template::track_y VBP] - $ring_clearance}]
     set ring_y1 [expr {$y + $height + 0.1}]
     set well_right [expr {$ring_x2 + 0.15 + $draw::well_surround}]
@@ -302,7 +361,7 @@ proc parts::pmos_loads {row ring_x1 name_lower name_upper load column_lower colu
     draw::rect metal1 [expr {$ring_x0 - 0.08}] $ring_y1 [expr {$ring_x2 + 0.08}] $rail_low
 
     set rail_y [expr {$template::height - 0.3}]
-    foreach points [list $near $far] bus [list $upper $lower] {
+    foreach points [list $near $far] bus [list $upper $lower] spine_from [list $anchor $lower] {
         set strip_x [draw::xof $points D0]
         set spine_x [expr {$strip_x - $strip_offset + $spine_offset}]
         set gate_x [draw::xof $points G]
@@ -326,8 +385,20 @@ proc parts::pmos_loads {row ring_x1 name_lower name_upper load column_lower colu
             set strip_y [expr {$first + $index * $strip_pitch}]
             draw::rect metal1 [expr {$spine_x - 0.1}] [expr {$strip_y - 0.13}] [expr {$strip_x + 0.13}] [expr {$strip_y + 0.13}]
         }
-        draw::vwire metal1 $spine_x [expr {$bus - 0.145}] [expr {$first + $strip_pitch + 0.13}] 0.2
+        draw::vwire metal1 $spine_x [expr {$spine_from - 0.145}] [expr {$first + $strip_pitch + 0.13}] 0.2
         draw::via12 $spine_x $bus
+
+        # A bus via between two comb fingers joins the nearer one, which
+        # closes the Metal1 notch between them (M1.b).
+        if {$bus != $spine_from} {
+            set gaps {}
+            for {set index 1} {$index < $fingers} {incr index 2} {
+                set finger_y [expr {$first + $index * $strip_pitch}]
+                lappend gaps [list [expr {abs($finger_y - $bus)}] $finger_y]
+            }
+            set finger_y [lindex [lsort -real -index 0 $gaps] 0 1]
+            draw::rect metal1 [expr {$spine_x - 0.1}] [expr {min($bus, $finger_y)}] [expr {$spine_x + 0.145}] [expr {max($bus, $finger_y)}]
+        }
 
         # gate line down to VBP
         draw::vwire metal1 $gate_x [template::track_y VBP] [expr {$first + $fingers * $strip_pitch + 0.2}] 0.16
@@ -336,5 +407,13 @@ proc parts::pmos_loads {row ring_x1 name_lower name_upper load column_lower colu
 
     set near_spine [expr {[draw::xof $near D0] - $strip_offset + $spine_offset}]
     set far_spine [expr {[draw::xof $far D0] - $strip_offset + $spine_offset}]
-    outputs $row $name_lower $name_upper $column_lower $column_upper [expr {$far_spine + 0.145}] [expr {$near_spine + 0.145}]
+
+    # buses from the links
+    # The lower bus steps down at the near drain spine to pass under the
+    # near load's source spine.
+    draw::hwire metal2 $upper [expr {$start_upper - 0.145}] [expr {$near_spine + 0.145}] $wire_width
+    draw::hwire metal2 $row_lower [expr {$start_lower - 0.145}] [expr {$near_spine + 0.1}] $wire_width
+    draw::vwire metal2 $near_spine [expr {$lower - 0.1}] [expr {$row_lower + 0.1}] $wire_width
+    draw::hwire metal2 $lower [expr {$near_spine - 0.1}] [expr {$far_spine + 0.145}] $wire_width
+    return $well_right
 }

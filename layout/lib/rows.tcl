@@ -62,3 +62,71 @@ proc draw::strip_to {points terminal y} {
     set x [xof $points $terminal]
     vwire metal1 $x [yof $points $terminal] $y 0.26
 }
+
+# DIFFUSION STRIPS
+# Two-finger units (S G D G S) placed so that neighbours share their end
+# source, with a one-finger dummy sharing each end of the strip. The
+# pattern names the group of every unit, "D" being the dummy at each end;
+# x0 is the outer strip of the left dummy. Returns the strip's centre line,
+# its finger pitch, the units as {group left drain right gate gate} and the
+# dummies as {outer shared gate}, all x in cell coordinates.
+proc draw::strip {prefix unit dummy pattern x0 pad_y} {
+    variable grid
+    set letters [split $pattern ""]
+    set inner [lrange $letters 1 end-1]
+    if {[lindex $letters 0] ne "D" || [lindex $letters end] ne "D" || "D" in $inner || ![llength $inner]} {
+        error "strip $pattern needs units between one dummy at each end"
+    }
+    set fingers [fingers $unit 2]
+    set pitch [snap [expr {[xof $fingers S1] - [xof $fingers D0]}]]
+    set ends [terminals $dummy {D S G}]
+    if {abs([xof $ends S] - [xof $ends D] - $pitch) > 1e-6} {
+        error "dummy $dummy has another finger pitch than $unit"
+    }
+
+    # A label point sits half a grid step right of and above its place.
+    set unit_y [expr {$pad_y - [snap [expr {[yof $fingers G0] - $grid / 2.0}]]}]
+    set dummy_y [expr {$pad_y - [snap [expr {[yof $ends G] - $grid / 2.0}]]}]
+
+    # Both generated cells are symmetric about their centre, which puts
+    # their strips on the grid.
+    lassign [bbox $unit] ux0 uy0 ux1 uy1
+    lassign [bbox $dummy] dx0 dy0 dx1 dy1
+    set unit_left [snap [expr {($ux1 - $ux0) / 2.0 - $pitch}]]
+    set dummy_left [snap [expr {($dx1 - $dx0 - $pitch) / 2.0}]]
+
+    # left dummy
+    set shared [expr {$x0 + $pitch}]
+    place $dummy ${prefix}_dl [expr {$x0 - $dummy_left}] $dummy_y 0 {D S G}
+    set dummies [list [list $x0 $shared [expr {$x0 + $pitch / 2.0}]]]
+
+    # units, each starting on the last one's right source
+    set units {}
+    set index 0
+    foreach group $inner {
+        set left [expr {$shared + 2 * $index * $pitch}]
+        place $unit ${prefix}_$index [expr {$left - $unit_left}] $unit_y 0 {}
+        lappend units [list $group $left [expr {$left + $pitch}] [expr {$left + 2 * $pitch}] \
+            [expr {$left + $pitch / 2.0}] [expr {$left + 1.5 * $pitch}]]
+        incr index
+    }
+
+    # right dummy
+    set shared [expr {$shared + 2 * $index * $pitch}]
+    place $dummy ${prefix}_dr [expr {$shared - $dummy_left}] $dummy_y 0 {D S G}
+    lappend dummies [list [expr {$shared + $pitch}] $shared [expr {$shared + $pitch / 2.0}]]
+
+    set y [expr {$unit_y + [snap [expr {[yof $fingers D0] - $grid / 2.0}]]}]
+    return [dict create y $y pitch $pitch units $units dummies $dummies left $x0 right [expr {$shared + $pitch}]]
+}
+
+# Every source strip of a strip, once, from left to right.
+proc draw::strip_sources {strip} {
+    set sources {}
+    foreach unit [dict get $strip units] {
+        lassign $unit group left drain right
+        if {$left ni $sources} {lappend sources $left}
+        lappend sources $right
+    }
+    return $sources
+}

@@ -29,7 +29,7 @@ Two abutting rows share each rail. The tail sources sit on the local VSS, while 
 | Y, Y_b, Q, Q_b | output | CML output pairs |
 | VBN | inout | gate voltage of the NMOS tail mirror, driven by cml_bias |
 | VBP | inout | gate voltage of the PMOS loads of cml_dlatch_p, driven by cml_bias |
-| STBY | input | standby request, CMOS level, asserted high; held low in every cell built so far |
+| STBY | input | standby request, CMOS level, asserted high; read by cml_dlatch_r_sleep, passed through by the other cells |
 | IREF | input (cml_bias) | 20 uA reference current sunk into cml_bias |
 | VDD, VSS | supply | 1.2 V and ground |
 
@@ -45,17 +45,25 @@ cml_bias draws IREF, about 20 uA in the VBN follower and about 120 uA in the VBP
 
 ## cml_buf_x1
 
-Y follows A. The tail is ten mirror units (200 uA nominal, 211 uA with a buffer's tail voltage), the pair is four 2/0.13 um fingers a side drawn as ABBAABBA, and each load is an rppd of 1 by 6.23 um, 1.69 kOhm by the hand formula R = 260 Ohm/sq x l / w + 2 x 35 Ohm um / w. The ss corner uses the kit's wcs resistors, so the swing is higher there, and the least swing (tt with bcs resistors) comes with `make corners`.
+Y follows A. The tail is ten mirror units (200 uA nominal, 211 uA with a buffer's tail voltage), the pair is two two-finger units of 2/0.13 um a side, drawn A B B A in one diffusion strip that shares their sources, and each load is an rppd of 1 by 6.23 um, 1.69 kOhm by the hand formula R = 260 Ohm/sq x l / w + 2 x 35 Ohm um / w. The ss corner uses the kit's wcs resistors, so the swing is higher there, and the least swing (tt with bcs resistors) comes with `make corners`.
 
 ## cml_dlatch_r
 
-Q follows D while CLK is high and holds while CLK is low. The tail (ten mirror units) feeds a clock pair that steers the current either to the track pair, whose gates are D and D_b, or to the cross-coupled hold pair. All three pairs use the pair unit of cml_buf_x1 (four 2/0.13 um fingers a side, drawn ABBAABBA with a dummy at each end), and the loads are rppd of 1 by 6.5 um (1.76 kOhm by the hand formula). With the clock at the data's common mode the clock pair runs nearly in triode, so the latch table bounds the voltage across it, across the tail, and the stored differential after 1 ns of hold against an opposing D. The tail node (tail) and the clock pair's drains (ts and hs) carry labels for the benches.
+Q follows D while CLK is high and holds while CLK is low. The tail (ten mirror units) feeds a clock pair that steers the current either to the track pair, whose gates are D and D_b, or to the cross-coupled hold pair. All three pairs use the pair unit of cml_buf_x1: each side is two two-finger units of 2/0.13 um with the drain between the fingers, and the four units of a pair stand A B B A in one diffusion strip that shares their sources, so the pattern keeps its centroid. A dummy at each end of a strip shares the end source, with its gate and its outer diffusion on VSS, so no dummy sits on an island of its own. The tail row is drawn the same way from five two-finger 4/0.5 um units. The loads are rppd of 1 by 6.5 um (1.76 kOhm by the hand formula), and Q and Q_b run short and side by side, with less than 8 fF of wiring each in the extracted netlist. With the clock at the data's common mode the clock pair runs nearly in triode, so the latch table bounds the voltage across it, across the tail, and the stored differential after 1 ns of hold against an opposing D. The tail node (tail) and the clock pair's drains (ts and hs) carry labels for the benches.
 
 ## cml_dlatch_p
 
 cml_dlatch_p is cml_dlatch_r with PMOS loads in triode in place of the rppd loads, drawn by the same generator, so the load type is the only difference. Each load is one sg13_lv_pmos of ten 0.4/0.13 um fingers whose gates sit on VBP, and both loads share one n-well inside an n+ ring tied to VDD. cml_bias sets VBP so that the loads drop the rppd swing, and the swing of cml_dlatch_p follows the rppd corner as that of cml_dlatch_r does. Near the edge of saturation a PMOS load has a higher incremental resistance than the rppd on its low side, so the low level settles with a longer tail (about 0.6 ns at 40 fF at ss, five times the rppd load's), which the characterisation runs allow for.
 
 The ss corner uses wcs resistors, so both latches swing most there. The least swing of cml_dlatch_p is 315 mV at ff (-40 C) and that of cml_dlatch_r 321 mV at tt_rlow, both from `signoff run benches/corners.toml --only spec` (`make corners`) on the tree of this datasheet, whose figures at every corner are in doc/corners.md.
+
+## cml_dlatch_r_sleep
+
+cml_dlatch_r_sleep is cml_dlatch_r with a switch on the gate of its tail, drawn by the same generator. The tail gates sit on a local net (tg) in place of VBN. With STBY low a transmission gate (0.15/2 um NMOS and PMOS) joins tg to VBN. With STBY high it opens and a 0.3/0.13 um NMOS pulls tg to VSS, so the tail and its mirror branch carry only leakage and both outputs rise to VDD. A small inverter makes the gate's complement. No device stands in series with the tail, so the active figures are the twin's.
+
+The 2 um gates of the transmission gate pace the wake. The tail gate takes its charge from VBN slowly enough that the follower of cml_bias supplies it with a dip of a few mV, and an always-on latch on the same VBN keeps at least 90% of its tail current. A 1.5/3 um NMOS on VBN is the cell's own decoupling. The switch devices stand inside the p+ ring right of the tail row and the two PMOS in an n-well of their own right of the ring, under the tracks, with an n+ tap whose Metal1 reaches the VDD rail.
+
+The state is lost in standby and is undefined after STBY falls until the first transparent phase. The Verilog model gives x on Q and Q_b from STBY rising until CLK has been high for its minimum pulse width after the published wake-up time of 100 ns (the limit of row wake_tail_ss). The sign-off command holds STBY low in its logic and arcs checks, so standby and wake-up are judged only by the standby and wake benches and their rows.
 
 Timing and capacitance tables for every cell are in lib/abba_latch_tt.lib and lib/abba_latch_ss.lib, characterised on the extracted netlists at 50% of each pin's own levels. Every input is driven with the normalised output edge of the extracted cml_buf_x1 (signoff/edge.toml, written by `make edge`), stretched to each table's 20% to 80% transition, because a real CML edge passes 50% early and then settles slowly. The sign-off command re-simulates the arcs with the same edge.
 
@@ -65,7 +73,7 @@ Every figure comes from the extracted netlist of the layout, simulated in ngspic
 
 <!-- generated by report/datasheet.tcl; do not edit by hand -->
 
-Figures from `signoff sim signoff/abba_latch.toml BENCH` on tree 157a162, 2026-12-20.
+Figures from `signoff sim signoff/abba_latch.toml BENCH` on tree b39b7c6-dirty, 2026-12-20.
 
 ### cml_bias
 
@@ -88,48 +96,91 @@ Area 1233.79 um^2 (81.600 by 15.120 um, from its LEF).
 
 ### cml_buf_x1
 
-Area 341.11 um^2 (22.560 by 15.120 um, from its LEF).
+Area 246.76 um^2 (16.320 by 15.120 um, from its LEF).
 
 | Figure | tt | ss | Unit | Bench |
 |---|---|---|---|---|
 | Single-ended swing | 350 | 390 | mV | buffer |
 | Tail current | 210.7 | 211.1 | uA | buffer |
 | Tail VDS | 0.504 | 0.375 | V | buffer |
-| Delay between two of its kind, rising | 53.8 | 58.7 | ps | buffer |
-| Delay between two of its kind, falling | 53.4 | 58.4 | ps | buffer |
+| Delay between two of its kind, rising | 36.0 | 38.9 | ps | buffer |
+| Delay between two of its kind, falling | 36.4 | 39.3 | ps | buffer |
 
 ### cml_dlatch_r
 
-Area 602.38 um^2 (39.840 by 15.120 um, from its LEF).
+Area 377.40 um^2 (24.960 by 15.120 um, from its LEF).
 
 | Figure | tt | ss, -40 C | ss, 125 C | Unit | Bench |
 |---|---|---|---|---|---|
-| Single-ended swing | 356 | 389 | 392 | mV | latch |
+| Single-ended swing | 353 | 386 | 389 | mV | latch |
 | Tail current | 202.8 | 202.1 | 202.7 | uA | latch |
 | Tail VDS, least of track and hold | 0.434 | 0.259 | 0.304 | V | latch |
 | Clock-pair VDS, least of track and hold | 0.075 | 0.070 | 0.080 | V | latch |
-| Hold margin against an opposing D | 0.970 | 0.990 | 0.933 | V/V | latch |
-| CLK to Q, Q falling, into one cml_buf_x1 | 131.7 | 141.5 | 141.0 | ps | latch |
+| Hold margin against an opposing D | 0.972 | 0.992 | 0.935 | V/V | latch |
+| CLK to Q, Q falling, into one cml_buf_x1 | 85.9 | 91.5 | 90.5 | ps | latch |
 
 ### cml_dlatch_p
 
-Area 609.64 um^2 (40.320 by 15.120 um, from its LEF).
+Area 391.91 um^2 (25.920 by 15.120 um, from its LEF).
 
 | Figure | tt | ss, -40 C | ss, 125 C | Unit | Bench |
 |---|---|---|---|---|---|
-| Single-ended swing | 349 | 378 | 383 | mV | latch_p |
+| Single-ended swing | 352 | 387 | 390 | mV | latch_p |
 | Tail current | 202.8 | 202.1 | 202.6 | uA | latch_p |
 | Tail VDS, least of track and hold | 0.434 | 0.258 | 0.303 | V | latch_p |
-| Clock-pair VDS, least of track and hold | 0.074 | 0.070 | 0.079 | V | latch_p |
-| Hold margin against an opposing D | 0.960 | 0.994 | 0.914 | V/V | latch_p |
-| CLK to Q, Q falling, into one cml_buf_x1 | 134.3 | 146.5 | 145.3 | ps | latch_p |
+| Clock-pair VDS, least of track and hold | 0.075 | 0.070 | 0.079 | V | latch_p |
+| Hold margin against an opposing D | 0.956 | 0.990 | 0.904 | V/V | latch_p |
+| CLK to Q, Q falling, into one cml_buf_x1 | 87.1 | 93.8 | 92.9 | ps | latch_p |
+
+### cml_dlatch_r_sleep
+
+Area 464.49 um^2 (30.720 by 15.120 um, from its LEF).
+
+| Figure | tt | ss, -40 C | ss, 125 C | Unit | Bench |
+|---|---|---|---|---|---|
+| Single-ended swing | 351 | 382 | 387 | mV | latch_r_sleep |
+| Tail current | 202.8 | 202.1 | 202.7 | uA | latch_r_sleep |
+| Tail VDS, least of track and hold | 0.434 | 0.259 | 0.304 | V | latch_r_sleep |
+| Clock-pair VDS, least of track and hold | 0.075 | 0.070 | 0.080 | V | latch_r_sleep |
+| Hold margin against an opposing D | 0.970 | 0.992 | 0.931 | V/V | latch_r_sleep |
+| CLK to Q, Q falling, into one cml_buf_x1 | 86.4 | 92.0 | 91.1 | ps | latch_r_sleep |
+| Wake-up, STBY falling to 90% tail current | 36.0 | 72.8 | 71.6 | ns | wake |
+| Wake-up, STBY falling to Q following D | 15.4 | 28.5 | 24.5 | ns | wake |
+| Tail-current fall of an always-on neighbour | 0.044 | 0.037 | 0.028 | A/A | wake |
+| VBN dip while it wakes | 3.68 | 2.80 | 3.06 | mV | wake |
+
+### Standby current, STBY asserted
+
+| Figure | tt, 27 C | tt, 125 C | ss, 27 C | ss, 125 C | Unit | Bench |
+|---|---|---|---|---|---|---|
+| cml_dlatch_r_sleep | 13.4 | 631 | 2.15 | 162 | nA | standby |
+| cml_dlatch_r | 202.8 | 204.4 | 202.2 | 202.7 | uA | standby |
+| cml_dlatch_p | 202.8 | 204.4 | 202.1 | 202.6 | uA | standby |
+| cml_bias, own supply besides IREF | 140.1 | 140.6 | 141.0 | 140.4 | uA | standby |
+| sg13g2_dlhq_1, for comparison | 0.261 | 10.8 | 0.0243 | 1.47 | nA | standby |
+
+### Dividers of two latches, sine clock at the CML levels
+
+| Figure | tt | ss, -40 C | ss, 125 C | Unit | Bench |
+|---|---|---|---|---|---|
+| Toggle rate, cml_dlatch_r | 4 | 5 | 4 | GHz | divider |
+| Toggle rate, cml_dlatch_p | 3 | 4 | 3 | GHz | divider |
+
+### Dividers at tt, with the kit's for comparison
+
+| Figure | tt | Unit | Bench |
+|---|---|---|---|
+| Lowest dividing point, cml_dlatch_r | 0.5 | GHz | divider |
+| Lowest dividing point, cml_dlatch_p | 0.5 | GHz | divider |
+| Toggle rate, sg13g2_dfrbp_1 (rail-to-rail sine) | 3 | GHz | divider |
+| Lowest dividing point, sg13g2_dfrbp_1 | 0.5 | GHz | divider |
 
 ### Rails (two rows of cml_buf_x1 sharing one rail)
 
 | Figure | tt | ss | Unit | Bench |
 |---|---|---|---|---|
-| VSS rise, four x1 widths between straps | 1.99 | 2.01 | mV | rail |
-| Tail current lost by the middle cell | 2.45 | 1.90 | % | rail |
-| Current into one strap | 0.83 | 0.83 | mA | rail |
+| VSS rise, four x1 widths between straps | 1.45 | 1.46 | mV | rail |
+| Tail current lost by the middle cell | 1.79 | 1.38 | % | rail |
+| Current into one strap | 0.83 | 0.84 | mA | rail |
 
 <!-- end of generated tables -->

@@ -17,6 +17,15 @@ Active figures of both latches, from run X.
 | CLK to Q, falling Q (band) | cml_dlatch_r | 131.6 (110 to 150) | 141.4 (120 to 165) | 140.9 (120 to 165) | ps |
 | CLK to Q, falling Q (band) | cml_dlatch_p | 118.3 (100 to 137.5) | 127.9 (108 to 152) | 129.0 (108 to 152) | ps |
 
+Toggle rates of a divider of two latches of each kind, from the divider bench of the same run.
+
+| Figure | Latch | tt | ss, -40 C | ss, 125 C | Unit |
+|---|---|---|---|---|---|
+| Toggle rate | cml_dlatch_r | 4 | 5 | 4 | GHz |
+| Toggle rate | cml_dlatch_p | 3 | 4 | 3 | GHz |
+
+At tt the divider of the kit's sg13g2_dfrbp_1, clocked rail to rail, divides from 0.5 GHz up to 3 GHz, so the CML dividers reach 1.333 and 1 times its rate. The CML dividers divide from 0.5 GHz (cml_dlatch_r) and 0.7 GHz (cml_dlatch_p) upward.
+
 <!-- end of generated tables -->
 
 Text after the section.
