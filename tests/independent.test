@@ -346,7 +346,7 @@ test independent-netlist-missing {a cell without its extracted netlist fails} -b
 test independent-program-no-cells {a Liberty without the cells fails every row and the program} -body {
     lassign [run_check [case no_cells.toml] [file join $work program]] status output
     list $status [regexp -all {FAIL} $output] [regexp -all {not measured: library \(no_cells\) has no cell} $output]
-} -result {1 6 6}
+} -result {1 8 8}
 
 test independent-program-no-config {a missing configuration fails the program} -body {
     run_check [case absent.toml] [file join $work program]
