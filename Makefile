@@ -21,7 +21,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
 BENCHES := bias buffer latch latch_p latch_r_sleep rail divider standby wake
 
-.PHONY: all views install report corners edge test checks unit test-files signoff clean
+.PHONY: all views install report corners edge test checks unit test-files signoff adopt clean
 
 # BUILD AND INSTALL
 all: views install report
@@ -140,7 +140,11 @@ test:
 	$(MAKE) views
 	$(MAKE) checks
 
-checks: unit signoff
+# The sign-off run simulates every bench, and the own tests read its runs,
+# so that CI simulates each bench once. Should the sign-off run fail before
+# its benches, the tests simulate them through make.
+checks:
+	@status=0; $(MAKE) signoff || status=1; $(MAKE) adopt || true; $(MAKE) unit || status=1; exit $$status
 
 # Every file runs, also after one fails, so that .ci/run can count them all.
 TESTS := tests/count.test tests/template.test tests/report.test tests/study.test \
@@ -153,6 +157,18 @@ unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS)
 
 test-files:
 	@echo $(TESTS)
+
+SIGNOFF_RUNS := build/signoff/abba_latch
+
+adopt:
+	@for bench in $(BENCHES); do \
+	    test -d $(SIGNOFF_RUNS)/spec/$$bench || { echo "adopt: the sign-off run left no $$bench runs"; exit 1; }; \
+	    mkdir -p build/benches/layout && rm -rf build/benches/layout/$$bench; \
+	    cp -r $(SIGNOFF_RUNS)/spec/$$bench build/benches/layout/$$bench; \
+	    for folder in build/benches/layout/$$bench/*/; do cp $(SIGNOFF_RUNS)/spice/.spiceinit $$folder; done; \
+	    tclsh report/runs.tcl build/benches/layout/$$bench || exit 1; \
+	    touch build/benches/layout/$$bench.done; \
+	done
 
 signoff: build/template.spice
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
