@@ -20,3 +20,20 @@ These come from `tclsh char/characterise.tcl signoff/abba_latch.toml CELL CORNER
 ## Whole CI
 
 `.ci/run` on a fresh clone of commit b98c476, with a copy of the specification beside it, an empty HOME and `taskset -c 0,1`, took 832 s (13 min 52 s) of wall time on 2 cores and 23 min 44 s of CPU, on 2026-12-19. Of that, the build of all views and the characterisation take about 9 minutes, the project's tests about 1 minute, and `signoff run` about 3 minutes (drc, logic, arcs and spec are the long checks). The plan's 60 minutes on 2 cores holds with margin; it will shrink as cells are added, since the latch's characterisation is the largest part and every latch variant adds about 8 minutes of CPU per corner.
+
+## Five cells
+
+The redrawn latch core, the divider bench and cml_dlatch_r_sleep raised the cost. On a fresh clone of commit 1ee5fc2 (`taskset -c 0,1`, empty HOME, 2026-12-20, with other jobs on the remaining cores), `.ci/run` took 3,464 s (57 min 44 s) on 2 cores and counted 352 passed, 0 failed. The characterisation took these times per corner, two jobs side by side on the 2 cores:
+
+| Cell | tt | ss |
+|---|---|---|
+| cml_buf_x1 | 62 s | 63 s |
+| cml_dlatch_r | 714 s | 671 s |
+| cml_dlatch_p | 855 s | 820 s |
+| cml_dlatch_r_sleep | 726 s | 687 s |
+
+That is about 4,600 s, or 38 minutes on 2 cores, against the plan's 15. The first step of each bisection holds three trials for every point of the table (24 copies) and takes about a third of a latch's time. In `signoff run` the arcs took 695 s, the spec rows 751 s and logic 167 s.
+
+In that run the own tests simulated every bench a second time beside the sign-off run. Since commit 62330ac the tests read the sign-off run's bench folders (`make adopt`), so each bench runs once in CI. The divider bench's first run took 4 min 35 s of wall time and 383 s of CPU on 2 cores, inside its budget line of 8 minutes.
+
+A further latch variant adds about 1,400 s of CPU, or about 12 minutes on 2 cores, which the 60 minutes of the plan cannot hold. The next variant needs a cheaper characterisation first.

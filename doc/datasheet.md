@@ -61,7 +61,7 @@ The ss corner uses wcs resistors, so both latches swing most there. The least sw
 
 cml_dlatch_r_sleep is cml_dlatch_r with a switch on the gate of its tail, drawn by the same generator. The tail gates sit on a local net (tg) in place of VBN. With STBY low a transmission gate (0.15/2 um NMOS and PMOS) joins tg to VBN. With STBY high it opens and a 0.3/0.13 um NMOS pulls tg to VSS, so the tail and its mirror branch carry only leakage and both outputs rise to VDD. A small inverter makes the gate's complement. No device stands in series with the tail, so the active figures are the twin's.
 
-The 2 um gates of the transmission gate pace the wake. The tail gate takes its charge from VBN slowly enough that the follower of cml_bias supplies it with a dip of a few mV, and an always-on latch on the same VBN keeps at least 90% of its tail current. A 1.5/3 um NMOS on VBN is the cell's own decoupling. The switch devices stand inside the p+ ring right of the tail row and the two PMOS in an n-well of their own right of the ring, under the tracks, with an n+ tap whose Metal1 reaches the VDD rail.
+The 2 um gates of the transmission gate pace the wake. When one cell wakes, its tail gate takes its charge from VBN slowly enough that the follower of cml_bias supplies it with a dip of a few mV, and an always-on latch on the same VBN keeps at least 90% of its tail current (wake bench). A row of sleep latches waking together is not yet held to this. A first run of 16 at tt cut the neighbour's tail by 35%, so until the row bench and the pacing for it are in place, a block should keep one sleep latch to each cml_bias and STBY line. A 1.5/3 um NMOS on VBN is the cell's own decoupling. The switch devices stand inside the p+ ring right of the tail row and the two PMOS in an n-well of their own right of the ring, under the tracks, with an n+ tap whose Metal1 reaches the VDD rail.
 
 The state is lost in standby and is undefined after STBY falls until the first transparent phase. The Verilog model gives x on Q and Q_b from STBY rising until CLK has been high for its minimum pulse width after the published wake-up time of 100 ns (the limit of row wake_tail_ss). The sign-off command holds STBY low in its logic and arcs checks, so standby and wake-up are judged only by the standby and wake benches and their rows.
 
