@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
+
 namespace eval divider {
     variable frequencies {0.5 0.7 1 2 3 4 5 6 7 8 9 10} ;# GHz
     variable start 2                                     ;# GHz
@@ -9,9 +11,6 @@ namespace eval divider {
     variable full_corners {tt}
     variable latches {r cml_dlatch_r p cml_dlatch_p}
     variable kit sg13g2_dfrbp_1
-    variable end_marker "end of run"
-    variable error_pattern {(?i)^\s*(error|fatal)\M|failed!|simulation\(s\) aborted|timestep too small|no such vector|unable to open|no such command|is not a valid|undefined parameter|too (few|many) parameters|unknown subckt|could not find}
-    variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
 # CYCLE COUNTS
@@ -26,52 +25,8 @@ proc divider::counts {kind ghz} {
 }
 
 # RUN FILES
-proc divider::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc divider::check_log {path} {
-    variable error_pattern
-    variable end_marker
-    if {![file isfile $path]} {error "no ngspice log $path"}
-    set lines [split [read_text $path] \n]
-    foreach line $lines {
-        if {[regexp $error_pattern $line]} {error "$path: ngspice reports: [string trim $line]"}
-    }
-    if {[lsearch -exact [lmap line $lines {string trim $line}] $end_marker] < 0} {
-        error "$path: ngspice stopped before the end of its run"
-    }
-}
-
-# wrdata with wr_singlescale and wr_vecnames: a line of names, then the
-# time and the output on every line
 proc divider::read_waves {path} {
-    variable number
-    if {![file isfile $path]} {error "no waves $path"}
-    set lines [split [string trim [read_text $path]] \n]
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time out}} {
-        error "$path: its columns are \"[string trim [lindex $lines 0]]\", not \"time out\""
-    }
-    set times {}
-    set values {}
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {error "$path: line $line_number has [llength $fields] fields for 2 columns"}
-        foreach field $fields {
-            if {![regexp $number $field]} {error "$path: line $line_number: \"$field\" is no number"}
-        }
-        lassign $fields time value
-        if {[llength $times] && $time <= [lindex $times end]} {error "$path: time does not rise at line $line_number"}
-        lappend times [expr {double($time)}]
-        lappend values [expr {double($value)}]
-    }
-    if {[llength $times] < 2} {error "$path holds no waves"}
-    return [dict create time $times out $values]
+    return [runs::read_waves $path {time out}]
 }
 
 # PERIOD AND SWING
@@ -184,7 +139,6 @@ proc divider::folder_name {name ghz} {
 # kind is sine (the CML levels), square (an ideal CML pulse through a
 # cml_buf_x1) or kit (a rail-to-rail sine into the kit's flip-flop).
 proc divider::deck {kind cell ghz vdd header netlist} {
-    variable end_marker
     variable steps
     set frequency [expr {$ghz * 1e9}]
     set period [expr {1.0 / $frequency}]
@@ -230,7 +184,7 @@ proc divider::deck {kind cell ghz vdd header netlist} {
 
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran $step $stop 0 $step" "let out = $output" "wrdata waves.data out" \
-        "echo \"$end_marker\"" "quit" ".endc" ".end"
+        "echo \"$runs::end_marker\"" "quit" ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
@@ -246,7 +200,7 @@ proc divider::simulate {folder deck} {
     set status [catch {exec ngspice -b run.sp >& run.log} message options]
     cd $here
     if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {error "ngspice did not run: $message"}
-    check_log [file join $folder run.log]
+    runs::check_log [file join $folder run.log]
     if {$status} {error "ngspice failed: $message; see [file join $folder run.log]"}
     return [read_waves [file join $folder waves.data]]
 }

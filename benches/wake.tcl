@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
+
 namespace eval wake {
     variable ghz 1                           ;# clock
     variable asleep_ns 10                    ;# STBY high before it falls
@@ -14,9 +16,6 @@ namespace eval wake {
     variable neighbour cml_dlatch_r
     variable model verilog/cml_dlatch_r_sleep.v
     variable columns {time stby clk d q q_b vbn sleeper neighbour}
-    variable end_marker "end of run"
-    variable error_pattern {(?i)^\s*(error|fatal)\M|failed!|simulation\(s\) aborted|timestep too small|no such vector|unable to open|no such command|is not a valid|undefined parameter|too (few|many) parameters|unknown subckt|could not find}
-    variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
 # SCHEDULE
@@ -42,59 +41,9 @@ proc wake::schedule {} {
 }
 
 # RUN FILES
-proc wake::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc wake::check_log {path} {
-    variable error_pattern
-    variable end_marker
-    if {![file isfile $path]} {error "no ngspice log $path"}
-    set lines [split [read_text $path] \n]
-    foreach line $lines {
-        if {[regexp $error_pattern $line]} {error "$path: ngspice reports: [string trim $line]"}
-    }
-    if {[lsearch -exact [lmap line $lines {string trim $line}] $end_marker] < 0} {
-        error "$path: ngspice stopped before the end of its run"
-    }
-}
-
-# wrdata with wr_singlescale and wr_vecnames: a line of names, then the
-# time and every vector on each line
 proc wake::read_waves {path} {
     variable columns
-    variable number
-    if {![file isfile $path]} {error "no waves $path"}
-    set lines [split [string trim [read_text $path]] \n]
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$names ne $columns} {
-        error "$path: its columns are \"[string trim [lindex $lines 0]]\", not \"$columns\""
-    }
-    set waves [dict create]
-    foreach name $columns {dict set waves $name {}}
-    set line_number 1
-    set last {}
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $columns]} {
-            error "$path: line $line_number has [llength $fields] fields for [llength $columns] columns"
-        }
-        foreach field $fields {
-            if {![regexp $number $field]} {error "$path: line $line_number: \"$field\" is no number"}
-        }
-        set time [lindex $fields 0]
-        if {$last ne "" && $time <= $last} {error "$path: time does not rise at line $line_number"}
-        set last $time
-        foreach name $columns field $fields {
-            dict lappend waves $name [expr {double($field)}]
-        }
-    }
-    if {[llength [dict get $waves time]] < 2} {error "$path holds no waves"}
-    return $waves
+    return [runs::read_waves $path $columns]
 }
 
 # AVERAGES
@@ -287,7 +236,6 @@ proc wake::q_time {waves vdd fall} {
 # delays, and prints every change of Q. Q must stay unknown until STBY falls,
 # and its first defined time is the last change from unknown to 0 or 1.
 proc wake::testbench {schedule cell {parameters ""}} {
-    variable end_marker
     set ns [lmap key {period clock_rise data_change stby_fall stop} {
         format %.6f [expr {[dict get $schedule $key] * 1e9}]
     }]
@@ -321,7 +269,7 @@ module wake_bench;
     always @(Q) \$display(\"%.4f %b\", \$realtime, Q);
     initial begin
         #($stop);
-        \$display(\"$end_marker\");
+        \$display(\"$runs::end_marker\");
         \$finish;
     end
 endmodule
@@ -329,22 +277,20 @@ endmodule
 }
 
 proc wake::model_time {path fall_ns} {
-    variable end_marker
-    variable number
     if {![file isfile $path]} {error "no model log $path"}
     set value x
     set defined {}
     set line_number 0
     set ended 0
-    foreach line [split [string trim [read_text $path]] \n] {
+    foreach line [split [string trim [runs::read_text $path]] \n] {
         incr line_number
         set line [string trim $line]
-        if {$line eq $end_marker} {
+        if {$line eq $runs::end_marker} {
             set ended 1
             break
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![regexp $number [lindex $fields 0]] || ![regexp -nocase {^[01xz]$} [lindex $fields 1]]} {
+        if {[llength $fields] != 2 || ![regexp $runs::number [lindex $fields 0]] || ![regexp -nocase {^[01xz]$} [lindex $fields 1]]} {
             error "$path: line $line_number: \"$line\" is no time and value of Q"
         }
         lassign $fields time next
@@ -385,7 +331,6 @@ proc wake::deck {schedule header netlist} {
     variable sleeper
     variable neighbour
     variable steps
-    variable end_marker
     variable swing
     set number {format %.12g}
     dict with schedule {}
@@ -410,7 +355,7 @@ proc wake::deck {schedule header netlist} {
         "let q = v(q)" "let q_b = v(q_b)" "let vbn = v(vbn)" \
         "let sleeper = -i(vsleeper)" "let neighbour = -i(vneighbour)" \
         "wrdata waves.data stby clk d q q_b vbn sleeper neighbour" \
-        "echo \"$end_marker\"" "quit" ".endc" ".end"]
+        "echo \"$runs::end_marker\"" "quit" ".endc" ".end"]
     return "[join $lines \n]\n"
 }
 
@@ -425,7 +370,7 @@ proc wake::simulate {folder deck} {
     set status [catch {exec ngspice -b run.sp >& run.log} message options]
     cd $here
     if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {error "ngspice did not run: $message"}
-    check_log [file join $folder run.log]
+    runs::check_log [file join $folder run.log]
     if {$status} {error "ngspice failed: $message; see [file join $folder run.log]"}
     return [read_waves [file join $folder waves.data]]
 }

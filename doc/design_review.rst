@@ -114,7 +114,7 @@ Each case was run with the shortest simulation that shows it, where its part exi
 Third round: the latch redrawn for speed
 ----------------------------------------
 
-The third round reviewed the change that makes the latch core faster. Each finding is listed with what we changed and what now covers it.
+The third round of the design review took up the change that makes the latch core faster. Each finding is listed with what we changed and what now covers it.
 
 .. list-table::
    :header-rows: 1

@@ -91,19 +91,19 @@ test waves-truncated {a run that ends inside the window fails} -body {
 } -returnCodes error -result {the run ends at 2.76 ns, before the window ends at 5 ns}
 
 test log-good {a log that reaches the end of its run passes} -body {
-    divider::check_log [file join $cases good.log]
+    runs::check_log [file join $cases good.log]
 } -result {}
 
 test log-error {a log that reports an error fails} -body {
-    divider::check_log [file join $cases error.log]
+    runs::check_log [file join $cases error.log]
 } -returnCodes error -match glob -result {*ngspice reports: Error: unknown subckt*}
 
 test log-stopped {a log without the end of its run fails} -body {
-    divider::check_log [file join $cases stopped.log]
+    runs::check_log [file join $cases stopped.log]
 } -returnCodes error -match glob -result {*ngspice stopped before the end of its run}
 
 test log-missing {a missing log fails} -body {
-    divider::check_log [file join $cases absent.log]
+    runs::check_log [file join $cases absent.log]
 } -returnCodes error -match glob -result {no ngspice log */absent.log}
 
 # RATE AND LOWEST POINT

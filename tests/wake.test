@@ -175,19 +175,19 @@ test waves-columns {a wave file of other vectors fails} -body {
 } -returnCodes error -match glob -result {*its columns are "time stby clk d q q_b sleeper neighbour"*}
 
 test log-good {a log that reaches the end of its run passes} -body {
-    wake::check_log [file join $cases good.log]
+    runs::check_log [file join $cases good.log]
 } -result {}
 
 test log-error {a log that reports an error fails} -body {
-    wake::check_log [file join $cases error.log]
+    runs::check_log [file join $cases error.log]
 } -returnCodes error -match glob -result {*ngspice reports: Error: unknown subckt*}
 
 test log-stopped {a log without the end of its run fails} -body {
-    wake::check_log [file join $cases stopped.log]
+    runs::check_log [file join $cases stopped.log]
 } -returnCodes error -match glob -result {*ngspice stopped before the end of its run}
 
 test log-missing {a missing log fails} -body {
-    wake::check_log [file join $cases absent.log]
+    runs::check_log [file join $cases absent.log]
 } -returnCodes error -match glob -result {no ngspice log */absent.log}
 
 # STIMULUS
