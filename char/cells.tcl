@@ -5,6 +5,19 @@ namespace eval char {
     # procedure in char/tables.tcl or char/constraints.tcl. A latch names
     # its two states, its enable and its data_in as Liberty's latch group
     # does.
+    variable latch {
+        functions {Q IQ Q_b IQN}
+        latch {states {IQ IQN} enable CLK data_in D}
+        arcs {
+            {combinational D Q positive_unate}
+            {combinational D Q_b negative_unate}
+            {rising_edge CLK Q non_unate}
+            {rising_edge CLK Q_b non_unate}
+            {setup_falling CLK D}
+            {hold_falling CLK D}
+            {min_pulse_width CLK CLK}
+        }
+    }
     variable logic {
         cml_bias {
             functions {}
@@ -17,44 +30,6 @@ namespace eval char {
                 {combinational A Y_b negative_unate}
             }
         }
-        cml_dlatch_r {
-            functions {Q IQ Q_b IQN}
-            latch {states {IQ IQN} enable CLK data_in D}
-            arcs {
-                {combinational D Q positive_unate}
-                {combinational D Q_b negative_unate}
-                {rising_edge CLK Q non_unate}
-                {rising_edge CLK Q_b non_unate}
-                {setup_falling CLK D}
-                {hold_falling CLK D}
-                {min_pulse_width CLK CLK}
-            }
-        }
-        cml_dlatch_p {
-            functions {Q IQ Q_b IQN}
-            latch {states {IQ IQN} enable CLK data_in D}
-            arcs {
-                {combinational D Q positive_unate}
-                {combinational D Q_b negative_unate}
-                {rising_edge CLK Q non_unate}
-                {rising_edge CLK Q_b non_unate}
-                {setup_falling CLK D}
-                {hold_falling CLK D}
-                {min_pulse_width CLK CLK}
-            }
-        }
-        cml_dlatch_r_sleep {
-            functions {Q IQ Q_b IQN}
-            latch {states {IQ IQN} enable CLK data_in D}
-            arcs {
-                {combinational D Q positive_unate}
-                {combinational D Q_b negative_unate}
-                {rising_edge CLK Q non_unate}
-                {rising_edge CLK Q_b non_unate}
-                {setup_falling CLK D}
-                {hold_falling CLK D}
-                {min_pulse_width CLK CLK}
-            }
-        }
     }
+    foreach cell {cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep} {dict set logic $cell $latch}
 }
