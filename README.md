@@ -21,7 +21,7 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 | Command | What it does |
 |---|---|
 | `make` | builds every cell and view (netlists, layouts, LEF, extracted netlists, Liberty), installs the LEF and Liberty into lef/ and lib/, and regenerates the report tables in doc/ |
-| `make test` | builds every view under build/, runs the project's own tests, then `signoff run` on each configuration, then prints signoff/pending |
+| `make test` | builds every view under build/, runs `signoff run` on each configuration and prints signoff/pending, then runs the project's own tests on the sign-off run's bench folders |
 | `make edge` | takes the input edge of characterisation again from the extracted cml_buf_x1 and rewrites signoff/edge.toml (committed, so a build does not run it) |
 | `make corners` | runs every bench and spec row at the corners beyond CI (benches/corners.toml, through `signoff run --only spec`) and regenerates doc/corners.md |
 
