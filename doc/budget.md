@@ -34,6 +34,6 @@ The redrawn latch core, the divider bench and cml_dlatch_r_sleep raised the cost
 
 That is about 4,600 s, or 38 minutes on 2 cores, against the plan's 15. The first step of each bisection holds three trials for every point of the table (24 copies) and takes about a third of a latch's time. In `signoff run` the arcs took 695 s, the spec rows 751 s and logic 167 s.
 
-In that run the own tests simulated every bench a second time beside the sign-off run. Since commit 62330ac the tests read the sign-off run's bench folders (`make adopt`), so each bench runs once in CI. The same CI on a fresh clone of commit aa37e86, on a machine whose other cores were mostly idle, took 3,032 s (50 min 32 s) on 2 cores for the same 352 passed, 0 failed. The views and the characterisation took most of it, and `signoff run` reported arcs in 423 s, spec in 487 s and logic in 88 s. The divider bench's first run took 4 min 35 s of wall time and 383 s of CPU on 2 cores, inside its budget line of 8 minutes.
+In that run the own tests simulated every bench a second time beside the sign-off run. Since commit 62330ac the tests read the sign-off run's bench folders (`make adopt`), so each bench runs once in CI. The same CI on a fresh clone of commit aa37e86, on a machine whose other cores were mostly idle, took 3,032 s (50 min 32 s) on 2 cores for the same 352 passed, 0 failed. The views and the characterisation took most of it, and `signoff run` reported arcs in 423 s, spec in 487 s and logic in 88 s. A later run of the same code (commit 37dfe55, which changed only documents and signoff/pending) took 3,582 s (59 min 42 s) on the same 2 cores, so runs of one tree differ by about 9 minutes and CI now sits at its limit. The divider bench's first run took 4 min 35 s of wall time and 383 s of CPU on 2 cores, inside its budget line of 8 minutes.
 
 A further latch variant adds about 1,400 s of CPU, or about 12 minutes on 2 cores, which the 60 minutes of the plan cannot hold. The next variant needs a cheaper characterisation first.
