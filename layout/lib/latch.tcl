@@ -58,9 +58,6 @@ if {$sleeps} {
     set ring_x1 [expr {max($ring_x1, [dict get $nets right] + 0.45)}]
 }
 parts::ring $ring_x1
-if {$sleeps} {
-    set sleep_right [sleep::outside [expr {$ring_x1 + 0.15 + 0.24}] $nets [dict get $sleep switch]]
-}
 
 # input pins and loads
 parts::gate_pins $row 0 CLK CLK_b
@@ -70,7 +67,10 @@ switch [dict get $load kind] {
     pmos {set right [parts::pmos_loads $ring_x1 $load $q_x $qb_x]}
     default {error "no load kind [dict get $load kind]"}
 }
-if {$sleeps} {set right [expr {max($right, $sleep_right)}]}
+if {$sleeps} {
+    set sleep_right [sleep::outside [expr {$ring_x1 + 0.15 + 0.24}] $nets [dict get $sleep switch]]
+    set right [expr {max($right, $sleep_right)}]
+}
 set needed [expr {int(ceil(($right + 0.31) / $template::xgrid))}]
 if {$needed > $columns} {error "$cell needs $needed columns, has $columns"}
 

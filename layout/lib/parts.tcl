@@ -31,6 +31,7 @@ namespace eval parts {
     variable pmos_bus_y {7.70 8.22}
     variable line_clearance 0.47
     variable ring_clearance 0.405
+    variable nring {}            ;# centre line of the loads' n+ ring, once drawn
 }
 
 proc parts::unit {w l {fingers 1} {coverage 100}} {
@@ -358,6 +359,7 @@ proc parts::pmos_loads {ring_x1 load start_lower start_upper} {
     # n-well and its ring to the VDD rail
     set rail_low [expr {$template::height - $template::rail_width / 2.0}]
     draw::nring $ring_x0 $ring_y0 $ring_x2 $ring_y1
+    variable nring [list $ring_x0 $ring_y0 $ring_x2 $ring_y1]
     draw::rect metal1 [expr {$ring_x0 - 0.08}] $ring_y1 [expr {$ring_x2 + 0.08}] $rail_low
 
     set rail_y [expr {$template::height - 0.3}]

@@ -137,9 +137,19 @@ proc sleep::inside {x0 riser switch decap} {
         stby [list [draw::xof $pull G] $stby_x]]
 }
 
+# Top of the tap's line to VDD: the rail, or the bottom of the PMOS loads'
+# n+ ring where the line stands under it.
+proc sleep::vdd_reach {x} {
+    if {[llength $parts::nring]} {
+        lassign $parts::nring x0 y0 x1 y1
+        if {$x > $x0 - 0.5 && $x < $x1 + 0.5} {return [expr {$y0 + 0.08}]}
+    }
+    return [expr {$template::height - 0.3}]
+}
+
 # SWITCH BLOCK OUTSIDE THE RING
 # The two PMOS devices share one n-well with an n+ tap, whose Metal1 runs
-# up to the VDD rail across the tracks.
+# up across the tracks to VDD.
 proc sleep::outside {x0 nets switch} {
     variable gap
     variable upper_y
@@ -158,7 +168,7 @@ proc sleep::outside {x0 nets switch} {
     set high [expr {[draw::yof $inverter_p G] + 0.1}]
     draw::ntap [expr {$tap_x - 0.08}] $low [expr {$tap_x + 0.08}] $high
     draw::rect nwell [expr {$x0 + 0.1}] [expr {$low - 0.55}] [expr {$tap_x + 0.08 + 0.07 + $draw::well_surround}] [expr {$high + 0.4}]
-    draw::vwire metal1 $tap_x $low [expr {$template::height - 0.3}] 0.26
+    draw::vwire metal1 $tap_x $low [vdd_reach $tap_x] 0.26
     draw::hwire metal1 [draw::yof $inverter_p S] [draw::xof $inverter_p S] $tap_x 0.26
 
     # nets from the inside block
@@ -169,7 +179,9 @@ proc sleep::outside {x0 nets switch} {
     up $gate_p G $stby_up
     up $inverter_p G $stby_up
     line $stby_up [lindex [dict get $nets stby] 0] [draw::xof $inverter_p G]
-    jog_up $gate_p S 0.45 $vbn
+    # The via sits 60 nm low on the track, so that its Metal1 clears the
+    # n+ ring of PMOS loads above.
+    jog_up $gate_p S 0.45 [expr {$vbn - 0.06}]
 
     return [expr {$tap_x + 0.08 + 0.07 + $draw::well_surround}]
 }
