@@ -9,8 +9,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 CONFIGS := signoff/abba_latch.toml
 LIBRARY := signoff/abba_latch.toml
-CELLS := cml_bias cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep
-TIMED_CELLS := cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep
+CELLS := cml_bias cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep cml_dlatch_p_sleep
+TIMED_CELLS := cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep cml_dlatch_p_sleep
 CORNERS := tt ss
 LAYOUT_LIB := tech/template.tcl $(wildcard layout/lib/*.tcl layout/lib/*.py)
 
@@ -19,7 +19,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
-BENCHES := bias buffer latch latch_p latch_r_sleep rail divider standby wake
+BENCHES := bias buffer latch latch_p latch_r_sleep latch_p_sleep rail divider standby wake
 
 .PHONY: all views install report corners edge test checks unit test-files signoff adopt clean
 

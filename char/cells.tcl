@@ -31,5 +31,5 @@ namespace eval char {
             }
         }
     }
-    foreach cell {cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep} {dict set logic $cell $latch}
+    foreach cell {cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep cml_dlatch_p_sleep} {dict set logic $cell $latch}
 }

@@ -81,6 +81,7 @@ C {iopin.sym} -200 -90 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -200 -60 0 1 {name=p11 lab=VSS}
 T {standby: STBY high opens the transmission gate from VBN and pulls the tail gate tg to VSS} 40 -400 0 0 0.3 0.3 {}
 T {the 2 um gates of the transmission gate pace the wake, so VBN dips little when tg charges} 40 -370 0 0 0.3 0.3 {}
+T {soft start: the weak MIP charges MSC on stby_b, so the gate of MGN opens over tens of ns and a row waking together shares VBN's charge} 40 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=MGN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=l60 lab=VBN}
 C {lab_pin.sym} 1080 200 0 0 {name=l61 lab=stby_b}
@@ -96,7 +97,7 @@ C {lab_pin.sym} 1120 320 0 1 {name=l68 lab=tg}
 C {lab_pin.sym} 1080 350 0 0 {name=l69 lab=STBY}
 C {lab_pin.sym} 1120 380 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 1120 350 0 1 {name=l71 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 350 0 0 {name=MIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 350 0 0 {name=MIP l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 320 0 1 {name=l72 lab=VDD}
 C {lab_pin.sym} 1280 350 0 0 {name=l73 lab=STBY}
 C {lab_pin.sym} 1320 380 0 1 {name=l74 lab=stby_b}
@@ -111,3 +112,8 @@ C {lab_pin.sym} 1120 450 0 1 {name=l80 lab=VSS}
 C {lab_pin.sym} 1080 480 0 0 {name=l81 lab=VBN}
 C {lab_pin.sym} 1120 510 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 1120 480 0 1 {name=l83 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 610 0 0 {name=MSC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 580 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 1080 610 0 0 {name=l91 lab=stby_b}
+C {lab_pin.sym} 1120 640 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 1120 610 0 1 {name=l93 lab=VSS}

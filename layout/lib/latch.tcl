@@ -54,7 +54,7 @@ cell::signal_pin Q $q_column [expr {$high - $template::pin_min_length}] $high ou
 set ring_x1 [expr {max([dict get $tail right] + 0.45, $qb_x + 0.9)}]
 if {$sleeps} {
     set gates [sleep::tail_gates $tail]
-    set nets [sleep::inside [expr {[dict get $tail right] + 0.3}] $gates [dict get $sleep switch] [dict get $sleep decap]]
+    set nets [sleep::inside [expr {[dict get $tail right] + 0.3}] $gates [dict get $sleep switch] [dict get $sleep decap] [dict get $sleep soft]]
     set ring_x1 [expr {max($ring_x1, [dict get $nets right] + 0.45)}]
 }
 parts::ring $ring_x1

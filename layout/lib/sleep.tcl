@@ -86,9 +86,10 @@ proc sleep::tail_gates {tail} {
 
 # SWITCH BLOCK INSIDE THE RING
 # Left to right: the tg drop, the NMOS half of the transmission gate, the
-# stby_b link, the pull-down, the inverter's NMOS, the STBY riser and the
-# VBN decoupling. Returns the block's nets and right edge.
-proc sleep::inside {x0 riser switch decap} {
+# stby_b link, the pull-down, the inverter's NMOS, the STBY riser, the VBN
+# decoupling and the soft-start capacitor on stby_b. Returns the block's
+# nets and right edge.
+proc sleep::inside {x0 riser switch decap soft} {
     variable gap
     variable tg_line_y
     variable upper_y
@@ -107,6 +108,7 @@ proc sleep::inside {x0 riser switch decap} {
     set inverter_n [place $small sleep_inverter_n [expr {[dict get $pull right] + $gap}]]
     set stby_x [expr {[dict get $inverter_n right] + 0.4}]
     set cap [place [device sg13_lv_nmos [dict get $decap w] [dict get $decap l]] sleep_decap [expr {$stby_x + 0.4}]]
+    set slow [place [device sg13_lv_nmos [dict get $soft w] [dict get $soft l]] sleep_soft [expr {[dict get $cap right] + $gap}]]
 
     # tg
     line $tg_line_y $riser $tg_drop
@@ -117,7 +119,8 @@ proc sleep::inside {x0 riser switch decap} {
 
     # stby_b
     up $gate_n G $stbyb_up
-    line $stbyb_up [draw::xof $gate_n G] $link_x
+    up $slow G $stbyb_up
+    line $stbyb_up [draw::xof $gate_n G] [draw::xof $slow G]
     link $link_x $stbyb_up $stbyb_low
     down $inverter_n D $stbyb_low
 
@@ -130,10 +133,12 @@ proc sleep::inside {x0 riser switch decap} {
     jog_up $gate_n D -0.45 $vbn
     up $cap G $vbn
     foreach points [list $pull $inverter_n] {down $points S 0}
-    down $cap D 0
-    down $cap S 0
+    foreach points [list $cap $slow] {
+        down $points D 0
+        down $points S 0
+    }
 
-    return [dict create right [dict get $cap right] tg $tg_drop stbyb $link_x \
+    return [dict create right [dict get $slow right] tg $tg_drop stbyb $link_x \
         stby [list [draw::xof $pull G] $stby_x]]
 }
 
@@ -159,7 +164,7 @@ proc sleep::outside {x0 nets switch} {
     set vbn [template::track_y VBN]
 
     set gate_p [place [device sg13_lv_pmos [dict get $switch w] [dict get $switch l]] sleep_gate_p $x0]
-    set inverter_p [place [device sg13_lv_pmos [dict get $switch inverter_w] 0.13] sleep_inverter_p \
+    set inverter_p [place [device sg13_lv_pmos [dict get $switch inverter_w] [dict get $switch inverter_l]] sleep_inverter_p \
         [expr {[dict get $gate_p right] + 0.2}]]
 
     # n-well and tap
