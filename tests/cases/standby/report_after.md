@@ -15,20 +15,29 @@ Standby currents with STBY asserted, from run X.
 | Cell | tt, 27 C | tt, 125 C | ss, 27 C | ss, 125 C | Unit |
 |---|---|---|---|---|---|
 | cml_dlatch_r | 202.8 | 204.4 | 202.2 | 202.7 | uA |
-| cml_dlatch_r_sleep | 13.4 | 631 | 2.15 | 162 | nA |
+| cml_dlatch_r_sleep | 13.4 | 629 | 2.15 | 162 | nA |
 | cml_dlatch_p | 202.8 | 204.4 | 202.1 | 202.6 | uA |
+| cml_dlatch_p_sleep | 13.4 | 629 | 2.16 | 162 | nA |
 | sg13g2_dlhq_1 | 0.261 | 10.8 | 0.0243 | 1.47 | nA |
-| cml_dlatch_r_sleep, sum of its cut-off devices | 13.4 | 631 | 2.15 | 162 | nA |
+| cml_dlatch_r_sleep, sum of its cut-off devices | 13.4 | 629 | 2.15 | 162 | nA |
 | cml_dlatch_r_sleep, its tail fingers alone | 13.1 | 610 | 2.13 | 159 | nA |
-| cml_dlatch_r_sleep over cml_dlatch_r | 6.61e-05 | 3.09e-03 | 1.06e-05 | 7.99e-04 | A/A |
+| cml_dlatch_r_sleep over cml_dlatch_r | 6.59e-05 | 3.08e-03 | 1.06e-05 | 7.98e-04 | A/A |
+| cml_dlatch_p_sleep over cml_dlatch_p | 6.61e-05 | 3.08e-03 | 1.07e-05 | 7.98e-04 | A/A |
 | cml_bias, own supply | 140.1 | 140.6 | 141.0 | 140.4 | uA |
-| Clock path of two cml_dlatch_r, cml_bias and IREF | 565.6 | 569.5 | 565.3 | 565.7 | uA |
-| Clock path of two cml_dlatch_r_sleep, cml_bias and IREF | 160.1 | 161.9 | 161.0 | 160.7 | uA |
-| Clock path of two cml_dlatch_p, cml_bias and IREF | 565.6 | 569.4 | 565.2 | 565.6 | uA |
+| cml_bias, VBN part of its own supply | 19.7 | 19.1 | 22.4 | 21.4 | uA |
+| cml_bias, VBP part of its own supply | 120.4 | 121.5 | 118.6 | 119.0 | uA |
+| Clock path of 16 cml_dlatch_r, VBN part of cml_bias and IREF | 3284.0 | 3310.0 | 3277.1 | 3284.0 | uA |
+| Clock path of 16 cml_dlatch_r_sleep, VBN part of cml_bias and IREF | 39.9 | 49.2 | 42.4 | 44.0 | uA |
+| Clock path of 16 cml_dlatch_p, both parts of cml_bias and IREF | 3404.1 | 3431.2 | 3394.9 | 3402.2 | uA |
+| Clock path of 16 cml_dlatch_p_sleep, both parts of cml_bias and IREF | 160.3 | 170.7 | 161.0 | 163.0 | uA |
 
-Each cell has a supply of its own. The CML latches are transparent with D high at the CML levels, and sg13g2_dlhq_1 (extracted by the sign-off command) has GATE and D at VDD. cml_bias is placed alone on its own supply, and its row leaves out IREF. A clock path is charged with two latches and the whole of one cml_bias, own supply and IREF together, because a path that is powered down between bursts can have a bias cell of its own. At every column the least standby current of the latches is that of sg13g2_dlhq_1.
+Each cell has a supply of its own. The CML latches are transparent with D high at the CML levels, and sg13g2_dlhq_1 (extracted by the sign-off command) has GATE and D at VDD. At every column the least standby current of the latches is that of sg13g2_dlhq_1.
 
-The sum of cut-off devices is a second figure for the sleep latch. The same bench holds copies of the ten 4/0.5 um tail fingers, the tail and pair dummies and the off PMOS of the STBY inverter, each cut off as in the latch and with its drain at the voltage of its net there, and adds their currents.
+cml_bias is placed alone on its own supply, and its rows leave out IREF. A second operating point with IREF cut and VBN held at its level parts that supply current. What the cell still draws there is the VBP part, and the rest is the VBN part.
+
+A clock path is charged with 16 latches, the VBN part of one cml_bias and its IREF, because a path that is powered down between bursts can have a bias cell of its own. A path of PMOS-load latches is charged with the VBP part as well, since the replica loop serves only the PMOS loads. At every column the clock path of 16 cml_dlatch_r_sleep draws the least current.
+
+The sum of cut-off devices is a second figure for cml_dlatch_r_sleep. The same bench holds copies of the ten 4/0.5 um tail fingers, the tail and pair dummies and the off 0.15/4 um PMOS of the STBY inverter, each cut off as in the latch and with its drain at the voltage of its net there, and adds their currents. The soft-start NMOS is not copied, since its source, drain and body are all on VSS.
 
 A CML latch in standby holds no state. With its tail cut, both outputs of a sleep latch rise to VDD, and after STBY falls its state is undefined until the first transparent phase (CLK high).
 
