@@ -50,11 +50,13 @@ cell::signal_pin Q $q_column [expr {$high - $template::pin_min_length}] $high ou
 
 # ring
 # A sleep latch's switches stand inside the ring right of the tail row,
-# and its PMOS right of the ring under the tracks.
+# its VBN decoupling above them right of the Q_b link, and its PMOS right
+# of the ring.
 set ring_x1 [expr {max([dict get $tail right] + 0.45, $qb_x + 0.9)}]
 if {$sleeps} {
     set gates [sleep::tail_gates $tail]
-    set nets [sleep::inside [expr {[dict get $tail right] + 0.3}] $gates [dict get $sleep switch] [dict get $sleep decap] [dict get $sleep soft]]
+    set nets [sleep::inside [expr {[dict get $tail right] + 0.3}] $gates [dict get $sleep switch] [dict get $sleep decap] [dict get $sleep soft] \
+        [expr {$qb_x + 0.31}]]
     set ring_x1 [expr {max($ring_x1, [dict get $nets right] + 0.45)}]
 }
 parts::ring $ring_x1
@@ -68,7 +70,7 @@ switch [dict get $load kind] {
     default {error "no load kind [dict get $load kind]"}
 }
 if {$sleeps} {
-    set sleep_right [sleep::outside [expr {$ring_x1 + 0.15 + 0.24}] $nets [dict get $sleep switch]]
+    set sleep_right [sleep::outside [expr {$ring_x1 + 0.15 + 0.24}] $right $nets [dict get $sleep switch]]
     set right [expr {max($right, $sleep_right)}]
 }
 set needed [expr {int(ceil(($right + 0.31) / $template::xgrid))}]

@@ -7,6 +7,7 @@ namespace eval sleep {
     variable pad_y 3.60
     variable upper_y {4.30 4.87}
     variable lower_y {1.15 1.65}
+    variable decap_top 13.5       ;# box top of the upright VBN decoupling
     variable gap 0.6              ;# box to box between neighbouring devices
     variable stub_width 0.2
     variable line_width 0.2
@@ -25,6 +26,8 @@ proc sleep::place {cellname instname x} {
     set y [expr {$pad_y - [draw::yof $offset G]}]
     set points [draw::place $cellname $instname $x $y 0 {D S G}]
     dict set points right [expr {$x + $bx1 - $bx0}]
+    dict set points bottom $y
+    dict set points top [expr {$y + $by1 - $by0}]
     return $points
 }
 
@@ -86,14 +89,17 @@ proc sleep::tail_gates {tail} {
 
 # SWITCH BLOCK INSIDE THE RING
 # Left to right: the tg drop, the NMOS half of the transmission gate, the
-# stby_b link, the pull-down, the inverter's NMOS, the STBY riser, the VBN
-# decoupling and the soft-start capacitor on stby_b. Returns the block's
-# nets and right edge.
-proc sleep::inside {x0 riser switch decap soft} {
+# stby_b link, the pull-down, the inverter's NMOS, the STBY riser and the
+# soft-start capacitor on stby_b. The VBN decoupling stands upright above
+# the tracks, from upper_x0 right of the pair strips, and hangs from the
+# top of the ring. Returns the block's nets and right edge.
+proc sleep::inside {x0 riser switch decap soft upper_x0} {
     variable gap
     variable tg_line_y
     variable upper_y
     variable lower_y
+    variable decap_top
+    variable stub_width
     lassign $upper_y stbyb_up stby_up
     lassign $lower_y tg_low stbyb_low
     set vbn [template::track_y VBN]
@@ -107,8 +113,15 @@ proc sleep::inside {x0 riser switch decap soft} {
     set pull [place $small sleep_pull $x]
     set inverter_n [place $small sleep_inverter_n [expr {[dict get $pull right] + $gap}]]
     set stby_x [expr {[dict get $inverter_n right] + 0.4}]
-    set cap [place [device sg13_lv_nmos [dict get $decap w] [dict get $decap l]] sleep_decap [expr {$stby_x + 0.4}]]
-    set slow [place [device sg13_lv_nmos [dict get $soft w] [dict get $soft l]] sleep_soft [expr {[dict get $cap right] + $gap}]]
+    set slow [place [device sg13_lv_nmos [dict get $soft w] [dict get $soft l]] sleep_soft [expr {$stby_x + 0.4}]]
+
+    # upright decoupling
+    # A quarter turn puts the drain on top, the source at the bottom and
+    # the gate contact up the east side.
+    set upright [device sg13_lv_nmos [dict get $decap w] [dict get $decap l]]
+    lassign [draw::bbox $upright] bx0 by0 bx1 by1
+    set cap [draw::place $upright sleep_decap $upper_x0 [expr {$decap_top - ($bx1 - $bx0)}] 90 {D S G}]
+    set cap_right [expr {$upper_x0 + $by1 - $by0}]
 
     # tg
     line $tg_line_y $riser $tg_drop
@@ -123,6 +136,7 @@ proc sleep::inside {x0 riser switch decap soft} {
     line $stbyb_up [draw::xof $gate_n G] [draw::xof $slow G]
     link $link_x $stbyb_up $stbyb_low
     down $inverter_n D $stbyb_low
+    line $stbyb_low $link_x [draw::xof $inverter_n D]
 
     # STBY
     up $pull G $stby_up
@@ -130,15 +144,19 @@ proc sleep::inside {x0 riser switch decap soft} {
     link $stby_x $stby_up [template::track_y STBY]
 
     # VBN and VSS
+    # The decoupling's gate drops to VBN on a line barely wider than its
+    # contact, which keeps M1.b to the drain; its centre is off the 5 nm
+    # grid, so 0.16 would snap under M1.a. A bar down the west side joins
+    # drain and source, and the drain rises to the ring.
     jog_up $gate_n D -0.45 $vbn
-    up $cap G $vbn
-    foreach points [list $pull $inverter_n] {down $points S 0}
-    foreach points [list $cap $slow] {
-        down $points D 0
-        down $points S 0
-    }
+    foreach points [list $pull $inverter_n $slow] {down $points S 0}
+    down $slow D 0
+    draw::vwire metal1 [draw::xof $cap G] [expr {$vbn - 0.145}] [draw::yof $cap G] 0.17
+    draw::via12 [draw::xof $cap G] $vbn
+    draw::vwire metal1 [expr {$upper_x0 + 0.15}] [expr {[draw::yof $cap S] - 0.13}] [expr {[draw::yof $cap D] + 0.13}] 0.26
+    draw::vwire metal1 [draw::xof $cap D] [draw::yof $cap D] $parts::ring_top $stub_width
 
-    return [dict create right [dict get $slow right] tg $tg_drop stbyb $link_x \
+    return [dict create right [expr {max([dict get $slow right], $cap_right)}] tg $tg_drop stbyb $link_x \
         stby [list [draw::xof $pull G] $stby_x]]
 }
 
@@ -153,40 +171,53 @@ proc sleep::vdd_reach {x} {
 }
 
 # SWITCH BLOCK OUTSIDE THE RING
-# The two PMOS devices share one n-well with an n+ tap, whose Metal1 runs
-# up across the tracks to VDD.
-proc sleep::outside {x0 nets switch} {
-    variable gap
+# The transmission gate's PMOS stands under the tracks. The inverter's
+# PMOS stands upright right of the loads with its gate contact on the STBY
+# track, and its n-well runs down to take in the other's, so that one n+
+# tap above the inverter ties both to VDD. Returns the block's right edge.
+proc sleep::outside {x0 loads_right nets switch} {
     variable upper_y
     variable lower_y
     lassign $upper_y stbyb_up stby_up
-    lassign $lower_y tg_low stbyb_low
+    lassign $lower_y tg_low
     set vbn [template::track_y VBN]
+    set stby [template::track_y STBY]
 
     set gate_p [place [device sg13_lv_pmos [dict get $switch w] [dict get $switch l]] sleep_gate_p $x0]
-    set inverter_p [place [device sg13_lv_pmos [dict get $switch inverter_w] [dict get $switch inverter_l]] sleep_inverter_p \
-        [expr {[dict get $gate_p right] + 0.2}]]
+
+    # upright inverter
+    # A quarter turn puts the drain on top, the source at the bottom and
+    # the gate contact up the east side. Beside the PMOS loads the well
+    # overlaps theirs, because NW.b wants 0.62 between wells. Magic's box
+    # of an rppd load ends at its poly, 0.2 short of the SalBlock, so the
+    # well stands 0.05 clear of that.
+    set upright [device sg13_lv_pmos [dict get $switch inverter_w] [dict get $switch inverter_l]]
+    lassign [draw::bbox $upright] bx0 by0 bx1 by1
+    set x [expr {[llength $parts::nring] ? $loads_right - 0.2 : $loads_right + 0.25}]
+    set y [expr {$stby - 0.95}]
+    set inverter_p [draw::place $upright sleep_inverter_p $x $y 90 {D S G}]
+    set right [expr {$x + $by1 - $by0}]
 
     # n-well and tap
-    set tap_x [expr {[dict get $inverter_p right] + 0.3}]
-    set low [expr {[draw::yof $inverter_p D] - 0.5}]
-    set high [expr {[draw::yof $inverter_p G] + 0.1}]
-    draw::ntap [expr {$tap_x - 0.08}] $low [expr {$tap_x + 0.08}] $high
-    draw::rect nwell [expr {$x0 + 0.1}] [expr {$low - 0.55}] [expr {$tap_x + 0.08 + 0.07 + $draw::well_surround}] [expr {$high + 0.4}]
-    draw::vwire metal1 $tap_x $low [vdd_reach $tap_x] 0.26
-    draw::hwire metal1 [draw::yof $inverter_p S] [draw::xof $inverter_p S] $tap_x 0.26
+    # The tap's diffusion keeps Act.b from the drain's, and its Metal1
+    # takes the drain to VDD.
+    set top [expr {$y + $bx1 - $bx0 + 0.54}]
+    set bottom [dict get $gate_p bottom]
+    draw::rect nwell $x0 $bottom $right [dict get $gate_p top]
+    set tap_y [draw::nwell_top_tap $x $bottom $right $top [vdd_reach [draw::xof $inverter_p D]]]
+    draw::vwire metal1 [draw::xof $inverter_p D] [draw::yof $inverter_p D] $tap_y 0.16
 
     # nets from the inside block
     down $gate_p D $tg_low
     line $tg_low [dict get $nets tg] [draw::xof $gate_p D]
-    down $inverter_p D $stbyb_low
-    line $stbyb_low [dict get $nets stbyb] [draw::xof $inverter_p D]
+    down $inverter_p S $stbyb_up
+    line $stbyb_up [dict get $nets stbyb] [draw::xof $inverter_p S]
     up $gate_p G $stby_up
-    up $inverter_p G $stby_up
-    line $stby_up [lindex [dict get $nets stby] 0] [draw::xof $inverter_p G]
+    line $stby_up [lindex [dict get $nets stby] 0] [draw::xof $gate_p G]
+    draw::via12 [draw::xof $inverter_p G] $stby
     # The via sits 60 nm low on the track, so that its Metal1 clears the
     # n+ ring of PMOS loads above.
-    jog_up $gate_p S 0.45 [expr {$vbn - 0.06}]
+    jog_up $gate_p S 0.3 [expr {$vbn - 0.06}]
 
-    return [expr {$tap_x + 0.08 + 0.07 + $draw::well_surround}]
+    return $right
 }
