@@ -23,6 +23,11 @@ proc char::characterise {config_path cell corner_name out} {
     dict set results capacitance [dict merge [signal_capacitance $setup $folder] [bias_capacitance $setup $folder]]
 
     # ARCS
+    set edge_arcs [lmap arc [dict get $setup arcs] {
+        if {[lindex $arc 0] ni {combinational rising_edge falling_edge}} continue
+        set arc
+    }]
+    set delays [delay_tables $setup $edge_arcs $folder]
     set timing {}
     foreach arc [dict get $setup arcs] {
         lassign $arc kind related pin sense
@@ -30,7 +35,7 @@ proc char::characterise {config_path cell corner_name out} {
             combinational - rising_edge - falling_edge {
                 set tables {}
                 foreach output_edge {rise fall} {
-                    set found [delay_tables $setup $arc $output_edge $folder]
+                    set found [dict get $delays [list $arc $output_edge]]
                     dict set tables cell_$output_edge [dict get $found delay]
                     dict set tables ${output_edge}_transition [dict get $found slew]
                 }

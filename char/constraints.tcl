@@ -82,33 +82,39 @@ proc char::stored {rest least share} {
 # BISECTION
 # brackets holds each point's {fails works}. The judge is called with the
 # step and a list of {point gap} trials, and says for each whether the
-# cell works. The first step tries both ends of every bracket beside its
-# middle; each point's limit is the working end after the last step.
+# cell works. Each step tries the middles, and each point's limit is the
+# working end after the last step. A point whose middles all worked or all
+# failed has its original ends tried in one more run, step "ends": its
+# limit may lie near an end, but its bracket may as well hold no limit or
+# be the wrong way round.
 proc char::bisect {brackets steps judge} {
-    set trials {}
-    dict for {point bracket} $brackets {
-        lassign $bracket low high
-        lappend trials [list $point $low] [list $point $high] [list $point [expr {($low + $high) / 2.0}]]
-    }
-    set verdicts [judged $judge 1 $trials]
-    set at 0
-    dict for {point bracket} $brackets {
-        lassign $bracket low high
-        lassign [lrange $verdicts $at [expr {$at + 2}]] low_works high_works middle_works
-        set where "at $point the cell"
-        if {$low_works && $high_works} {error "$where works at both ends of its bracket, $low s and $high s"}
-        if {!$low_works && !$high_works} {error "$where fails at both ends of its bracket, $low s and $high s"}
-        if {$low_works} {error "$where works at $low s and fails at $high s, the wrong way round"}
-        dict set brackets $point [halved $bracket $middle_works]
-        incr at 3
-    }
-    for {set step 2} {$step <= $steps} {incr step} {
+    set original $brackets
+    for {set step 1} {$step <= $steps} {incr step} {
         set trials {}
         dict for {point bracket} $brackets {
             lappend trials [list $point [expr {[tcl::mathop::+ {*}$bracket] / 2.0}]]
         }
         foreach {point bracket} $brackets works [judged $judge $step $trials] {
             dict set brackets $point [halved $bracket $works]
+        }
+    }
+
+    # ends of unproved points
+    set trials {}
+    dict for {point bracket} $brackets {
+        lassign [dict get $original $point] low high
+        if {[lindex $bracket 0] == $low || [lindex $bracket 1] == $high} {
+            lappend trials [list $point $low] [list $point $high]
+        }
+    }
+    if {[llength $trials]} {
+        foreach {low_trial high_trial} $trials {low_works high_works} [judged $judge ends $trials] {
+            lassign $low_trial point low
+            set high [lindex $high_trial 1]
+            set where "at $point the cell"
+            if {$low_works && $high_works} {error "$where works at both ends of its bracket, $low s and $high s"}
+            if {!$low_works && !$high_works} {error "$where fails at both ends of its bracket, $low s and $high s"}
+            if {$low_works} {error "$where works at $low s and fails at $high s, the wrong way round"}
         }
     }
     return [dict map {point bracket} $brackets {lindex $bracket 1}]
@@ -122,11 +128,12 @@ proc char::halved {bracket works} {
 
 proc char::judged {judge step trials} {
     set verdicts [{*}$judge $step $trials]
+    set run [expr {$step eq "ends" ? "the run of the bracket ends" : "step $step of the bisection"}]
     if {[llength $verdicts] != [llength $trials]} {
-        error "step $step of the bisection gave [llength $verdicts] verdicts for [llength $trials] trials"
+        error "$run gave [llength $verdicts] verdicts for [llength $trials] trials"
     }
     foreach verdict $verdicts {
-        if {$verdict ni {0 1}} {error "step $step of the bisection gave the verdict \"$verdict\""}
+        if {$verdict ni {0 1}} {error "$run gave the verdict \"$verdict\""}
     }
     return $verdicts
 }
@@ -196,7 +203,8 @@ proc char::race_run {setup arc folder step trials} {
         incr k
     }
     set name ${kind}_$step
-    set text [run_ngspice [file join $folder $name] $name [deck $setup "$kind of $pin, step $step" $copies $control]]
+    set title [expr {$step eq "ends" ? "bracket ends" : "step $step"}]
+    set text [run_ngspice [file join $folder $name] $name [deck $setup "$kind of $pin, $title" $copies $control]]
     set values [values $text $names "the log of $name"]
     return [race_verdicts $setup $values $starts [dict get $criteria $kind share]]
 }

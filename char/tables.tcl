@@ -235,8 +235,9 @@ proc char::check_level {pin volts level bounds where} {
 
 # EDGE MEASURES
 # The output's thresholds are shares of its own levels before and after the
-# edge, as the sign-off command takes them.
-proc char::edge_measures {k input input_edge input_level output output_edge end} {
+# edge, as the sign-off command takes them. The names end in tag, since
+# one run may measure more than one output of copy k.
+proc char::edge_measures {k tag input input_edge input_level output output_edge end} {
     variable delay_share
     variable slew_lower_share
     variable slew_upper_share
@@ -251,29 +252,29 @@ proc char::edge_measures {k input input_edge input_level output output_edge end}
     set out "v(x$k.$output)"
     set trigger "trig $in val=$input_level $input_edge=1"
     return [list \
-        "meas tran start_$k find $out at=0" \
-        "meas tran end_$k find $out at=[format %.6e $end]" \
-        "meas tran before_end_$k find $out at=[format %.6e [expr {$end - $settle_window}]]" \
-        "let middle_$k = start_$k + $middle * (end_$k - start_$k)" \
-        "let first_$k = start_$k + $first * (end_$k - start_$k)" \
-        "let second_$k = start_$k + $second * (end_$k - start_$k)" \
-        "meas tran delay_first_$k $trigger targ $out val=\$&middle_$k $output_edge=1" \
-        "meas tran delay_last_$k $trigger targ $out val=\$&middle_$k $output_edge=last" \
-        "meas tran slew_first_$k trig $out val=\$&first_$k $output_edge=1 targ $out val=\$&second_$k $output_edge=1" \
-        "meas tran slew_last_$k trig $out val=\$&first_$k $output_edge=last targ $out val=\$&second_$k $output_edge=last"]
+        "meas tran start_$tag find $out at=0" \
+        "meas tran end_$tag find $out at=[format %.6e $end]" \
+        "meas tran before_end_$tag find $out at=[format %.6e [expr {$end - $settle_window}]]" \
+        "let middle_$tag = start_$tag + $middle * (end_$tag - start_$tag)" \
+        "let first_$tag = start_$tag + $first * (end_$tag - start_$tag)" \
+        "let second_$tag = start_$tag + $second * (end_$tag - start_$tag)" \
+        "meas tran delay_first_$tag $trigger targ $out val=\$&middle_$tag $output_edge=1" \
+        "meas tran delay_last_$tag $trigger targ $out val=\$&middle_$tag $output_edge=last" \
+        "meas tran slew_first_$tag trig $out val=\$&first_$tag $output_edge=1 targ $out val=\$&second_$tag $output_edge=1" \
+        "meas tran slew_last_$tag trig $out val=\$&first_$tag $output_edge=last targ $out val=\$&second_$tag $output_edge=last"]
 }
 
-proc char::edge_names {k} {
-    return [lmap name {start end before_end delay_first delay_last slew_first slew_last} {string cat $name _ $k}]
+proc char::edge_names {tag} {
+    return [lmap name {start end before_end delay_first delay_last slew_first slew_last} {string cat $name _ $tag}]
 }
 
 # checked figures of one copy
-proc char::edge_figures {values k pin output_edge bounds} {
+proc char::edge_figures {values tag pin output_edge bounds} {
     variable settled_share
     variable crossing_spread
     variable settle_window
     foreach name {start end before_end delay_first delay_last slew_first slew_last} {
-        set $name [dict get $values ${name}_$k]
+        set $name [dict get $values ${name}_$tag]
     }
     set before [expr {$output_edge eq "rise" ? 0 : 1}]
     check_level $pin $start $before $bounds "before its edge"
@@ -292,7 +293,9 @@ proc char::edge_figures {values k pin output_edge bounds} {
 # DELAY AND SLEW TABLES
 # One run holds the whole table, a copy of the cell and its fixture for
 # each point. Loads sit on every output, and a pin's partner in legal moves
-# the other way.
+# the other way. Arcs whose related pin makes the same edge from the same
+# state share the run, since their copies are the same; each output has
+# its own measures.
 proc char::settle_time {setup} {
     variable settle
     variable settle_by_cell
@@ -301,52 +304,98 @@ proc char::settle_time {setup} {
     return $settle
 }
 
-proc char::delay_tables {setup arc output_edge folder} {
+# related pin, its edge and the start state
+proc char::stimulus {setup arc output_edge} {
+    lassign $arc kind related pin sense
+    set edge [related_edge $kind $sense $output_edge]
+    return [list $related $edge [arc_start $setup $related $pin $edge $output_edge]]
+}
+
+# the tables of each {arc output_edge}
+proc char::delay_tables {setup arcs folder} {
     variable slews
     variable loads
     variable longest_step
-    lassign $arc kind related pin sense
-    set edge [related_edge $kind $sense $output_edge]
-    set state [arc_start $setup $related $pin $edge $output_edge]
     set middle [edge_middle $setup $slews]
     set end [expr {2 * $middle + [settle_time $setup]}]
-    set level [input_threshold $setup $related]
 
-    # one copy per point
-    set copies {}
-    set control [list "tran 1p [format %.6e $end] 0 $longest_step"]
-    set names {}
-    set k 0
-    foreach slew $slews {
-        foreach load $loads {
-            set lines [concat [input_lines $setup $state [edge_events $setup $related $slew $middle]] [load_lines $setup $load]]
-            lappend copies [concat [copy_lines $setup $k $lines] [hold_lines $setup $k $state]]
-            lappend control {*}[edge_measures $k [net $setup $related] $edge $level [net $setup $pin] $output_edge $end]
-            lappend names {*}[edge_names $k]
-            incr k
+    # arcs by stimulus
+    set served {}
+    foreach arc $arcs {
+        foreach output_edge {rise fall} {
+            dict lappend served [stimulus $setup $arc $output_edge] [list $arc $output_edge]
         }
     }
-    set name ${related}_${pin}_$output_edge
-    set text [run_ngspice [file join $folder $name] $name [deck $setup "$related to $pin, $output_edge" $copies $control]]
+
+    set tables {}
+    dict for {stimulus arc_edges} $served {
+        lassign $stimulus related edge state
+        set level [input_threshold $setup $related]
+        set outputs [lmap arc_edge $arc_edges {list [lindex $arc_edge 0 2] [lindex $arc_edge 1]}]
+
+        # one copy per point
+        set copies {}
+        set control [list "tran 1p [format %.6e $end] 0 $longest_step"]
+        set k 0
+        foreach slew $slews {
+            foreach load $loads {
+                set lines [concat [input_lines $setup $state [edge_events $setup $related $slew $middle]] [load_lines $setup $load]]
+                lappend copies [concat [copy_lines $setup $k $lines] [hold_lines $setup $k $state]]
+                set j 0
+                foreach output $outputs {
+                    lassign $output pin output_edge
+                    lappend control {*}[edge_measures $k ${k}_$j [net $setup $related] $edge $level [net $setup $pin] $output_edge $end]
+                    incr j
+                }
+                incr k
+            }
+        }
+        set name [join [concat $related $edge {*}$outputs] _]
+        set title "$related $edge to [join [lmap output $outputs {join $output " "}] { and }]"
+        set text [run_ngspice [file join $folder $name] $name [deck $setup $title $copies $control]]
+        foreach arc_edge $arc_edges found [output_tables $setup $text $name $outputs] {
+            dict set tables $arc_edge $found
+        }
+    }
+    return $tables
+}
+
+# checked tables of each output of a run, {pin output_edge}
+proc char::output_tables {setup text name outputs} {
+    variable slews
+    variable loads
+    set names {}
+    for {set k 0} {$k < [llength $slews] * [llength $loads]} {incr k} {
+        for {set j 0} {$j < [llength $outputs]} {incr j} {
+            lappend names {*}[edge_names ${k}_$j]
+        }
+    }
     set values [values $text $names "the log of $name"]
 
     # rows by slew, columns by load
-    set delays {}
-    set transitions {}
-    set k 0
-    foreach slew $slews {
-        set delay_row {}
-        set slew_row {}
-        foreach load $loads {
-            lassign [edge_figures $values $k $pin $output_edge [dict get $setup bounds $pin]] delay transition
-            lappend delay_row [expr {$delay / [unit time]}]
-            lappend slew_row [expr {$transition / [unit time]}]
-            incr k
+    set tables {}
+    set j 0
+    foreach output $outputs {
+        lassign $output pin output_edge
+        set delays {}
+        set transitions {}
+        set k 0
+        foreach slew $slews {
+            set delay_row {}
+            set slew_row {}
+            foreach load $loads {
+                lassign [edge_figures $values ${k}_$j $pin $output_edge [dict get $setup bounds $pin]] delay transition
+                lappend delay_row [expr {$delay / [unit time]}]
+                lappend slew_row [expr {$transition / [unit time]}]
+                incr k
+            }
+            lappend delays $delay_row
+            lappend transitions $slew_row
         }
-        lappend delays $delay_row
-        lappend transitions $slew_row
+        lappend tables [dict create delay $delays slew $transitions]
+        incr j
     }
-    return [dict create delay $delays slew $transitions]
+    return $tables
 }
 
 # SIGNAL PIN CAPACITANCE

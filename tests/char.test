@@ -84,9 +84,10 @@ proc read_race {name} {
 }
 
 # A judge whose cell works from each point's limit on; it counts its runs
-# and their trials.
+# and their trials, and keeps the last run.
 proc limit_judge {limits step trials} {
     lappend ::judged [llength $trials]
+    set ::last [list $step $trials]
     return [lmap trial $trials {
         lassign $trial point gap
         expr {$gap >= [dict get $limits $point]}
@@ -94,6 +95,13 @@ proc limit_judge {limits step trials} {
 }
 
 set latch [char::setup [char::read_config $config_path] cml_dlatch_r tt]
+set buffer [char::setup [char::read_config $config_path] cml_buf_x1 tt]
+
+# run of A rising, measured at Y rising and Y_b falling
+proc read_outputs {name} {
+    set text [char::read_log [case $name] [file join $::work none.err]]
+    return [char::output_tables $::buffer $text $name {{Y rise} {Y_b fall}}]
+}
 
 # NGSPICE OUTPUT
 test char-settle-cell {a cell with its own settling time gets it, others the default} -body {
@@ -140,6 +148,16 @@ test char-log-twice {a measurement given twice fails} -body {
 test char-log-error {an error on stderr fails a whole log} -body {
     read_run delay.out delay_error.err
 } -returnCodes error -match glob -result {ngspice failed: Error: unknown subckt*}
+
+test char-log-outputs {a run measured at two outputs gives the tables of each} -body {
+    lmap tables [read_outputs delay_both.out] {
+        lmap name {delay slew} {format %.8f [lindex [dict get $tables $name] 2 2]}
+    }
+} -result {{0.06138732 0.14571310} {0.07668328 0.12173390}}
+
+test char-log-outputs-missing {a run that lacks the measures of one of its outputs fails} -body {
+    read_outputs delay_one_output.out
+} -returnCodes error -result {the log of delay_one_output.out has no value of start_0_1}
 
 test char-values-huge {a value just past 1e100 is taken for garbage} -body {
     char::values "power_0 = 1.01e100\n" power_0 text
@@ -267,23 +285,51 @@ test char-pick-open-state-none {a cell that holds in every state fails the pick}
 } -returnCodes error -result {held holds in every state}
 
 # BISECTION
-test char-bisect-limit {six steps end on the working end of a bracket a sixty-fourth as wide} -setup {
+test char-bisect-limit {six steps of middles end on the working end of a bracket a sixty-fourth as wide, with no run of the ends} -setup {
     set judged {}
 } -body {
     list [char::bisect {a {0.0 64.0}} 6 {limit_judge {a 20.5}}] $judged
-} -result {{a 21.0} {3 1 1 1 1 1}}
+} -result {{a 21.0} {1 1 1 1 1 1}}
 
-test char-bisect-points {every point of a table shares each step's run} -setup {
+test char-bisect-points {every point of a table shares each step's run, and only the point that never worked has its ends tried} -setup {
     set judged {}
 } -body {
-    list [char::bisect {a {0.0 64.0} b {0.0 64.0}} 6 {limit_judge {a 20.5 b 63.5}}] $judged
-} -result {{a 21.0 b 64.0} {6 2 2 2 2 2}}
+    list [char::bisect {a {0.0 64.0} b {0.0 64.0}} 6 {limit_judge {a 20.5 b 63.5}}] $judged $last
+} -result {{a 21.0 b 64.0} {2 2 2 2 2 2 2} {ends {{b 0.0} {b 64.0}}}}
 
-test char-bisect-limit-at-end {a limit just inside the working end is found} -setup {
+test char-bisect-limit-at-end {a limit at the working end is found after a run of the ends} -setup {
     set judged {}
 } -body {
-    char::bisect {a {0.0 64.0}} 6 {limit_judge {a 64.0}}
-} -result {a 64.0}
+    list [char::bisect {a {0.0 64.0}} 6 {limit_judge {a 64.0}}] $judged
+} -result {{a 64.0} {1 1 1 1 1 1 2}}
+
+test char-bisect-inside-high {a limit a hair inside the working end is found after a run of the ends} -setup {
+    set judged {}
+} -body {
+    list [char::bisect {a {0.0 64.0}} 6 {limit_judge {a 63.999}}] $judged
+} -result {{a 64.0} {1 1 1 1 1 1 2}}
+
+test char-bisect-inside-low {a limit a hair inside the failing end is found after a run of the ends} -setup {
+    set judged {}
+} -body {
+    list [char::bisect {a {0.0 64.0}} 6 {limit_judge {a 0.001}}] $judged
+} -result {{a 1.0} {1 1 1 1 1 1 2}}
+
+test char-bisect-last-middle {a limit between the failing end and the last middle needs no run of the ends} -setup {
+    set judged {}
+} -body {
+    list [char::bisect {a {0.0 64.0}} 6 {limit_judge {a 1.5}}] $judged
+} -result {{a 2.0} {1 1 1 1 1 1}}
+
+test char-bisect-unequal {of two points only the one near its end has its ends tried, in either order} -setup {
+    set judged {}
+    set runs {}
+} -body {
+    foreach limits {{a 0.001 b 20.5} {a 20.5 b 0.001}} {
+        lappend runs [char::bisect {a {0.0 64.0} b {0.0 64.0}} 6 [list limit_judge $limits]] $last
+    }
+    list $runs $judged
+} -result {{{a 1.0 b 21.0} {ends {{a 0.0} {a 64.0}}} {a 21.0 b 1.0} {ends {{b 0.0} {b 64.0}}}} {2 2 2 2 2 2 2 2 2 2 2 2 2 2}}
 
 test char-bisect-both-work {a bracket whose ends both work fails} -setup {
     set judged {}
@@ -301,12 +347,22 @@ test char-bisect-reversed {a bracket that works only at its failing end fails} -
     char::bisect {a {0.0 64.0}} 6 {apply {{step trials} {lmap trial $trials {expr {[lindex $trial 1] < 32}}}}}
 } -returnCodes error -result {at a the cell works at 0.0 s and fails at 64.0 s, the wrong way round}
 
+test char-bisect-proved-point {a bad bracket fails beside a point whose middles both failed and worked} -setup {
+    set judged {}
+} -body {
+    char::bisect {a {0.0 64.0} b {0.0 64.0}} 6 {limit_judge {a 20.5 b -0.5}}
+} -returnCodes error -result {at b the cell works at both ends of its bracket, 0.0 s and 64.0 s}
+
 test char-bisect-short {a run that gives too few verdicts fails} -body {
-    char::bisect {a {0.0 64.0}} 6 {apply {{step trials} {list 0 1}}}
-} -returnCodes error -result {step 1 of the bisection gave 2 verdicts for 3 trials}
+    char::bisect {a {0.0 64.0} b {0.0 64.0}} 6 {apply {{step trials} {list 0 1 1}}}
+} -returnCodes error -result {step 1 of the bisection gave 3 verdicts for 2 trials}
+
+test char-bisect-ends-short {a run of the ends that gives too few verdicts fails} -body {
+    char::bisect {a {0.0 64.0}} 6 {apply {{step trials} {list 1}}}
+} -returnCodes error -result {the run of the bracket ends gave 1 verdicts for 2 trials}
 
 test char-bisect-garbled {a verdict that is no verdict fails} -body {
-    char::bisect {a {0.0 64.0}} 6 {apply {{step trials} {list 0 1 yes}}}
+    char::bisect {a {0.0 64.0}} 6 {apply {{step trials} {list yes}}}
 } -returnCodes error -result {step 1 of the bisection gave the verdict "yes"}
 
 # LIMITS

@@ -37,3 +37,15 @@ That is about 4,600 s, or 38 minutes on 2 cores, against the plan's 15. The firs
 In that run the own tests simulated every bench a second time beside the sign-off run. Since commit 62330ac the tests read the sign-off run's bench folders (`make adopt`), so each bench runs once in CI. The same CI on a fresh clone of commit aa37e86, on a machine whose other cores were mostly idle, took 3,032 s (50 min 32 s) on 2 cores for the same 352 passed, 0 failed. The views and the characterisation took most of it, and `signoff run` reported arcs in 423 s, spec in 487 s and logic in 88 s. A later run of the same code (commit 37dfe55, which changed only documents and signoff/pending) took 3,582 s (59 min 42 s) on the same 2 cores, so runs of one tree differ by about 9 minutes and CI now sits at its limit. The divider bench's first run took 4 min 35 s of wall time and 383 s of CPU on 2 cores, inside its budget line of 8 minutes.
 
 A further latch variant adds about 1,400 s of CPU, or about 12 minutes on 2 cores, which the 60 minutes of the plan cannot hold. The next variant needs a cheaper characterisation first.
+
+## Shared delay runs and bisection by middles
+
+Two changes make the characterisation cheaper without changing a figure. The arcs whose related pin makes the same edge from the same state share one delay run, which measures every output they serve (D_rise_Q_rise_Q_b_fall holds D to Q rising and D to Q_b falling), so a latch has 4 timing runs and the buffer 2. Each bisection step tries only the middles; a point whose middles all worked or all failed has its original ends tried in one more run (setup_ends and so on), which none of the points below needed.
+
+| Cell and corner | Before | After |
+|---|---|---|
+| cml_buf_x1 at tt | 7 runs, 94.9 s | 5 runs, 46.8 s |
+| cml_dlatch_r at tt | 29 runs, 829.2 s | 25 runs, 485.0 s |
+| cml_dlatch_p at ss | 29 runs, 1,016.4 s | 25 runs, 630.2 s |
+
+These are `tclsh char/characterise.tcl` runs of commit 17d23d3 and of the changed tree on 2026-12-20, each job on 2 cores of its own (`taskset -c 2,3` or `4,5`) beside other jobs on the machine. Each pair gave the same .lib, and every measure of the shared runs equals that of the separate runs to the last digit printed. The first bisection step now holds 8 copies instead of 24, so its shared time step differs and its race measures moved by up to 1.5 mV. No verdict changed, but one came close: a hold trial of cml_dlatch_p at ss lay 0.33 mV inside its criterion and moved by 0.06 mV. A trial that near its criterion can turn over when the copies of its run change, and its limit then moves by one step.
