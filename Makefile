@@ -19,7 +19,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
-BENCHES := bias buffer latch latch_p latch_r_sleep rail divider standby wake
+BENCHES := bias buffer latch latch_p latch_r_sleep rail divider standby wake row
 
 .PHONY: all views install report corners edge test checks unit test-files signoff adopt clean
 
@@ -149,7 +149,7 @@ checks:
 # Every file runs, also after one fails, so that .ci/run can count them all.
 TESTS := tests/count.test tests/template.test tests/report.test tests/study.test \
     tests/char.test tests/figures.test tests/independent.test tests/divider.test \
-    tests/standby.test tests/wake.test
+    tests/standby.test tests/wake.test tests/row.test
 
 unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS)
 	@status=0; for file in $(TESTS); do echo "tclsh $$file"; tclsh $$file || status=1; done; exit $$status

@@ -11,6 +11,7 @@ namespace eval divider {
     variable full_corners {tt}
     variable latches {r cml_dlatch_r p cml_dlatch_p}
     variable kit sg13g2_dfrbp_1
+    variable columns {time out}
 }
 
 # CYCLE COUNTS
@@ -26,7 +27,8 @@ proc divider::counts {kind ghz} {
 
 # RUN FILES
 proc divider::read_waves {path} {
-    return [runs::read_waves $path {time out}]
+    variable columns
+    return [runs::read_waves $path $columns]
 }
 
 # PERIOD AND SWING
@@ -189,29 +191,14 @@ proc divider::deck {kind cell ghz vdd header netlist} {
 }
 
 # RUNS
-proc divider::simulate {folder deck} {
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder run.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp >& run.log} message options]
-    cd $here
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {error "ngspice did not run: $message"}
-    runs::check_log [file join $folder run.log]
-    if {$status} {error "ngspice failed: $message; see [file join $folder run.log]"}
-    return [read_waves [file join $folder waves.data]]
-}
-
 # One divider at one frequency, judged and reported on a line of its own.
 proc divider::point {setup name kind cell ghz} {
     variable least_swing
     variable kit_share
+    variable columns
     set vdd [dict get $setup vdd]
     set folder [file join [dict get $setup dir] [folder_name $name $ghz]]
-    set waves [simulate $folder [deck $kind $cell $ghz $vdd [dict get $setup header] [dict get $setup netlist]]]
+    set waves [runs::simulate $folder [deck $kind $cell $ghz $vdd [dict get $setup header] [dict get $setup netlist]] $columns]
     lassign [counts $kind $ghz] settle window
 
     # Q of the kit divider is judged where it crosses VDD/2, and must swing

@@ -7,9 +7,6 @@ namespace eval wake {
     variable steps 20                        ;# least time steps in a clock period
     variable edge_ps 30                      ;# CLK and D edges
     variable stby_edge_ps 100
-    variable share 0.9                       ;# of the final tail current
-    variable settled 0.005                   ;# last two spans of the run agree within this share
-    variable final_windows 5                 ;# averaging windows in the span of the final current
     variable swing 0.35                      ;# V, single-ended, at the inputs
     variable stated {0.3 0.05}               ;# V below VDD, Q's stated low and high levels
     variable sleeper cml_dlatch_r_sleep
@@ -22,12 +19,13 @@ namespace eval wake {
 # Times in seconds. CLK rises a quarter period in and D changes in the
 # middle of each low phase, so D toggles every clock period and Q must
 # change in every transparent phase.
-proc wake::schedule {} {
+proc wake::schedule {{awake ""}} {
     variable ghz
     variable asleep_ns
     variable awake_ns
     variable edge_ps
     variable stby_edge_ps
+    if {$awake eq ""} {set awake $awake_ns}
     set period [expr {1e-9 / $ghz}]
     set edge [expr {$edge_ps * 1e-12}]
     set clock_delay [expr {$period / 4 - $edge / 2}]
@@ -37,128 +35,13 @@ proc wake::schedule {} {
         data_width [expr {$period - $edge}] data_change [expr {$edge / 2}] \
         stby_start [expr {$asleep_ns * 1e-9}] stby_edge [expr {$stby_edge_ps * 1e-12}] \
         stby_fall [expr {$asleep_ns * 1e-9 + $stby_edge_ps * 0.5e-12}] \
-        stop [expr {($asleep_ns + $awake_ns) * 1e-9}]]
+        stop [expr {($asleep_ns + $awake) * 1e-9}]]
 }
 
 # RUN FILES
 proc wake::read_waves {path} {
     variable columns
     return [runs::read_waves $path $columns]
-}
-
-# AVERAGES
-# Running integral of a column by trapezoids. Between samples the column is
-# taken as linear, so the integral at any time is exact for the samples.
-proc wake::integral {waves name} {
-    set times [dict get $waves time]
-    set values [dict get $waves $name]
-    set sum 0.0
-    set found [list 0.0]
-    for {set at 1} {$at < [llength $times]} {incr at} {
-        set sum [expr {$sum + ([lindex $times $at] - [lindex $times $at-1]) * ([lindex $values $at] + [lindex $values $at-1]) / 2}]
-        lappend found $sum
-    }
-    return $found
-}
-
-proc wake::sample {times time} {
-    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
-        error [format "%.4g ns lies outside the run" [expr {$time * 1e9}]]
-    }
-    set at [lsearch -sorted -real -bisect $times $time]
-    return [expr {min($at, [llength $times] - 2)}]
-}
-
-proc wake::at {times values time} {
-    set at [sample $times $time]
-    lassign [lrange $times $at $at+1] t0 t1
-    lassign [lrange $values $at $at+1] v0 v1
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-}
-
-proc wake::mean {waves name sums from to} {
-    set times [dict get $waves time]
-    set values [dict get $waves $name]
-    set ends {}
-    foreach time [list $from $to] {
-        set at [sample $times $time]
-        set t0 [lindex $times $at]
-        lappend ends [expr {[lindex $sums $at] + ($time - $t0) * ([lindex $values $at] + [at $times $values $time]) / 2}]
-    }
-    return [expr {([lindex $ends 1] - [lindex $ends 0]) / ($to - $from)}]
-}
-
-# The mean over a window centred on each point of a grid of window / 20,
-# from the first centre to the end of the run: a list of times and means.
-proc wake::centred {waves name window from} {
-    set sums [integral $waves $name]
-    set end [expr {[lindex [dict get $waves time] end] - $window / 2}]
-    set step [expr {$window / 20}]
-    set times {}
-    set means {}
-    for {set count 0} {1} {incr count} {
-        set centre [expr {$from + $count * $step}]
-        if {$centre > $end} break
-        lappend times $centre
-        lappend means [mean $waves $name $sums [expr {$centre - $window / 2}] [expr {$centre + $window / 2}]]
-    }
-    return [list $times $means]
-}
-
-# TAIL CURRENT
-# The final current is the mean over the last windows of the run, and the
-# run must have settled: the last span and the one before agree within
-# the settled share. The wake-up time runs from STBY falling to the moment
-# after which the centred mean stays at or above the share of the final
-# current.
-proc wake::final {waves name window fall} {
-    variable final_windows
-    variable settled
-    set sums [integral $waves $name]
-    set end [lindex [dict get $waves time] end]
-    set span [expr {$final_windows * $window}]
-    if {$end - 2 * $span < $fall} {
-        error [format "the run ends %.4g ns after STBY falls, within the two spans of %.4g ns that judge the final %s current" \
-            [expr {($end - $fall) * 1e9}] [expr {$span * 1e9}] $name]
-    }
-    set last [mean $waves $name $sums [expr {$end - $span}] $end]
-    set before [mean $waves $name $sums [expr {$end - 2 * $span}] [expr {$end - $span}]]
-    if {abs($last - $before) > $settled * abs($last)} {
-        error [format "the %s current is still moving at the end of the run: %.4g uA, then %.4g uA" \
-            $name [expr {$before * 1e6}] [expr {$last * 1e6}]]
-    }
-    return $last
-}
-
-proc wake::tail_time {waves name window fall} {
-    variable share
-    set final [final $waves $name $window $fall]
-    set level [expr {$share * $final}]
-    lassign [centred $waves $name $window [expr {$fall - $window / 2}]] times means
-    if {[lindex $means 0] >= $level} {
-        error [format "the %s tail carries %.4g uA when STBY falls and %.4g uA at the end of the run, so it does not wake" \
-            $name [expr {[lindex $means 0] * 1e6}] [expr {$final * 1e6}]]
-    }
-    set below 0
-    for {set at 0} {$at < [llength $means]} {incr at} {
-        if {[lindex $means $at] < $level} {set below $at}
-    }
-    if {$below == [llength $means] - 1} {error "the $name tail never reaches [expr {$share * 100}]% of its final current"}
-    lassign [lrange $times $below $below+1] t0 t1
-    lassign [lrange $means $below $below+1] m0 m1
-    return [expr {$t0 + ($t1 - $t0) * ($level - $m0) / ($m1 - $m0) - $fall}]
-}
-
-# The neighbour's share lost: its mean over the windows just before STBY
-# falls against the least centred mean after it.
-proc wake::fall_share {waves name window fall} {
-    variable final_windows
-    set sums [integral $waves $name]
-    set before [mean $waves $name $sums [expr {$fall - $final_windows * $window}] $fall]
-    if {$before <= 0} {error [format "the %s current before STBY falls is %.4g uA" $name [expr {$before * 1e6}]]}
-    lassign [centred $waves $name $window $fall] times means
-    set least [tcl::mathfunc::min {*}$means]
-    return [dict create share [expr {1 - $least / $before}] before $before least $least]
 }
 
 # Q FOLLOWS D
@@ -199,11 +82,11 @@ proc wake::q_time {waves vdd fall} {
     set signs {}
     set right {}
     foreach end $ends {
-        set d [at $times [dict get $waves d] $end]
+        set d [runs::at $times [dict get $waves d] $end]
         if {abs($d) < $swing / 2} {error [format "D is changing at the phase end at %.4g ns" [expr {$end * 1e9}]]}
         set sign [expr {$d > 0 ? 1 : -1}]
-        set q [at $times [dict get $waves q] $end]
-        set q_b [at $times [dict get $waves q_b] $end]
+        set q [runs::at $times [dict get $waves q] $end]
+        set q_b [runs::at $times [dict get $waves q_b] $end]
         lappend signs $sign
         lappend right [expr {min($sign * ($q - $middle), $sign * ($middle - $q_b)) > 0}]
     }
@@ -327,52 +210,43 @@ proc wake::run_model {folder schedule root} {
 }
 
 # DECK
-proc wake::deck {schedule header netlist} {
-    variable sleeper
-    variable neighbour
-    variable steps
+# STBY, CLK, CLK_b, D and D_b; the row bench drives its cells with the same
+# sources.
+proc wake::stimulus {schedule} {
     variable swing
     set number {format %.12g}
     dict with schedule {}
-    set step [{*}$number [expr {$period / $steps}]]
     set clock "pulse({vdd - $swing} {vdd} [{*}$number $clock_delay] [{*}$number $edge] [{*}$number $edge] [{*}$number $clock_width] [{*}$number $period])"
     set clock_b "pulse({vdd} {vdd - $swing} [{*}$number $clock_delay] [{*}$number $edge] [{*}$number $edge] [{*}$number $clock_width] [{*}$number $period])"
     set data "pulse({vdd - $swing} {vdd} 0 [{*}$number $edge] [{*}$number $edge] [{*}$number $data_width] [{*}$number [expr {2 * $period}]])"
     set data_b "pulse({vdd} {vdd - $swing} 0 [{*}$number $edge] [{*}$number $edge] [{*}$number $data_width] [{*}$number [expr {2 * $period}]])"
+    return [list "vstby stby 0 pwl(0 {vdd} [{*}$number $stby_start] {vdd} [{*}$number [expr {$stby_start + $stby_edge}]] 0)" \
+        "vclk clk 0 $clock" "vclk_b clk_b 0 $clock_b" "vd d 0 $data" "vd_b d_b 0 $data_b"]
+}
+
+proc wake::deck {schedule header netlist} {
+    variable sleeper
+    variable neighbour
+    variable steps
+    set number {format %.12g}
+    set step [{*}$number [expr {[dict get $schedule period] / $steps}]]
     set lines [list "* wake-up of $sleeper beside $neighbour" \
         ".include \"$header\"" ".include \"$netlist\"" \
         "vdd vdd 0 {vdd}" "vss vss 0 0" \
         "xbias iref vbn vbp stby vdd vss cml_bias" "iref vdd iref 20u" \
-        "vstby stby 0 pwl(0 {vdd} [{*}$number $stby_start] {vdd} [{*}$number [expr {$stby_start + $stby_edge}]] 0)" \
-        "vclk clk 0 $clock" "vclk_b clk_b 0 $clock_b" "vd d 0 $data" "vd_b d_b 0 $data_b" \
+        {*}[stimulus $schedule] \
         "vsleeper vsleeper 0 {vdd}" \
         "xsleeper d d_b clk clk_b q q_b vbn vbp stby vsleeper vss $sleeper" \
         "vneighbour vneighbour 0 {vdd}" \
         "xneighbour d d_b clk clk_b n n_b vbn vbp stby vneighbour vss $neighbour" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran $step [{*}$number $stop] 0 $step" \
+        "tran $step [{*}$number [dict get $schedule stop]] 0 $step" \
         "let clk = v(clk) - v(clk_b)" "let d = v(d) - v(d_b)" "let stby = v(stby)" \
         "let q = v(q)" "let q_b = v(q_b)" "let vbn = v(vbn)" \
         "let sleeper = -i(vsleeper)" "let neighbour = -i(vneighbour)" \
         "wrdata waves.data stby clk d q q_b vbn sleeper neighbour" \
         "echo \"$runs::end_marker\"" "quit" ".endc" ".end"]
     return "[join $lines \n]\n"
-}
-
-proc wake::simulate {folder deck} {
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder run.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp >& run.log} message options]
-    cd $here
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {error "ngspice did not run: $message"}
-    runs::check_log [file join $folder run.log]
-    if {$status} {error "ngspice failed: $message; see [file join $folder run.log]"}
-    return [read_waves [file join $folder waves.data]]
 }
 
 # FIGURES
@@ -386,20 +260,21 @@ proc wake::judge {waves schedule vdd} {
     set window [expr {2 * $period}]
     set fall [dict get $schedule stby_fall]
     set figures [dict create]
-    dict set figures wake_tail_ns [expr {[tail_time $waves sleeper $window $fall] * 1e9}]
+    dict set figures wake_tail_ns [expr {[runs::tail_time $waves sleeper $window $fall] * 1e9}]
     dict set figures wake_q_ns [expr {[q_time $waves $vdd $fall] * 1e9}]
-    set neighbour [fall_share $waves neighbour $window $fall]
+    set neighbour [runs::fall_share $waves neighbour $window $fall]
     dict set figures neighbour_fall [dict get $neighbour share]
     dict set figures neighbour_before_ua [expr {[dict get $neighbour before] * 1e6}]
     dict set figures neighbour_least_ua [expr {[dict get $neighbour least] * 1e6}]
-    dict set figures tail_final_ua [expr {[final $waves sleeper $window $fall] * 1e6}]
-    set vbn [fall_share $waves vbn $window $fall]
+    dict set figures tail_final_ua [expr {[runs::final $waves sleeper $window $fall] * 1e6}]
+    set vbn [runs::fall_share $waves vbn $window $fall]
     dict set figures vbn_dip_mv [expr {([dict get $vbn before] - [dict get $vbn least]) * 1e3}]
     return $figures
 }
 
 proc wake::main {} {
     global env
+    variable columns
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {error "$name is not set: run this bench through signoff"}
     }
@@ -407,7 +282,8 @@ proc wake::main {} {
     set vdd $env(SIGNOFF_VDD)
     set folder [file join [file normalize $env(SIGNOFF_DIR)] wake]
     set schedule [schedule]
-    set waves [simulate $folder [deck $schedule [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)]]]
+    set deck [deck $schedule [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)]]
+    set waves [runs::simulate $folder $deck $columns]
     set figures [judge $waves $schedule $vdd]
     dict set figures model_q_ns [run_model $folder $schedule $root]
     dict set figures model_margin_ns [expr {[dict get $figures model_q_ns] - [dict get $figures wake_q_ns]}]

@@ -16,9 +16,12 @@ namespace eval template {
     variable rail_sheet_ohm 0.135
 
     # BIAS TRACKS
+    # The kit's tech LEF gives Metal2 0.103 Ohm/sq, for the resistance of
+    # the VBN line along a row.
     variable track_layer metal2
     variable track_names {VBN VBP STBY}
     variable track_width 0.30
+    variable track_sheet_ohm 0.103
     variable track_first_y 5.46
     variable track_pitch 0.84
 

@@ -16,11 +16,11 @@ proc case {name} {
 
 # The current cases start STBY's fall at 10 ns and average over 2 ns.
 proc tail {name} {
-    return [format %.4f [expr {[wake::tail_time [case $name] sleeper 2e-9 10e-9] * 1e9}]]
+    return [format %.4f [expr {[runs::tail_time [case $name] sleeper 2e-9 10e-9] * 1e9}]]
 }
 
 proc neighbour {name} {
-    return [format %.4f [dict get [wake::fall_share [case $name] neighbour 2e-9 10e-9] share]]
+    return [format %.4f [dict get [runs::fall_share [case $name] neighbour 2e-9 10e-9] share]]
 }
 
 # The Q cases are clocked at 1 GHz (CLK rises at k + 0.25 ns, falls at
@@ -71,7 +71,7 @@ test tail-asleep {a tail that stays at its standby current fails} -body {
 } -returnCodes error -result {the sleeper tail carries 0.001 uA when STBY falls and 0.001 uA at the end of the run, so it does not wake}
 
 test tail-short-run {a run that ends inside the final span fails} -body {
-    wake::tail_time [case tail_ramp] sleeper 20e-9 10e-9
+    runs::tail_time [case tail_ramp] sleeper 20e-9 10e-9
 } -returnCodes error -result {the run ends 50 ns after STBY falls, within the two spans of 100 ns that judge the final sleeper current}
 
 # NEIGHBOUR
