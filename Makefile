@@ -19,7 +19,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
-BENCHES := bias buffer latch latch_p latch_r_sleep latch_p_sleep rail divider standby wake row
+BENCHES := bias buffer latch latch_p latch_r_sleep latch_p_sleep rail divider standby wake wake_p row
 
 .PHONY: all views install report corners edge test checks unit test-files signoff adopt clean
 
@@ -84,6 +84,10 @@ build/benches/layout/%.done: benches/%.sp $(wildcard benches/*.inc) $(EXTRACTED)
 
 # a bench that is a script
 build/benches/layout/%.done: benches/%.tcl $(EXTRACTED) $(LIBRARY) build/template.spice
+	$(call simulate,)
+
+# the wake-up bench of the PMOS-load sleep latch
+build/benches/layout/wake_p.done: build/benches/layout/%.done: benches/wake.tcl $(EXTRACTED) $(LIBRARY) build/template.spice
 	$(call simulate,)
 
 build/benches/schematic/%.done: build/benches/layout/%.done $(NETLISTS)

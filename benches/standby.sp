@@ -56,7 +56,7 @@ ehs chs 0 xsleep.hs 0 1
 vhs chs dhs 0
 xhsdummy dhs vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2
 vinverter vinverter 0 {vdd}
-xinverter vss stby vinverter vinverter sg13_lv_pmos w=0.15u l=4u ng=1 m=1
+xinverter vss stby vinverter vinverter sg13_lv_pmos w=0.15u l=3u ng=1 m=1
 
 .control
 set num_threads=1

@@ -272,9 +272,22 @@ proc wake::judge {waves schedule vdd} {
     return $figures
 }
 
-proc wake::main {} {
+# The sleeper and its always-on twin may be named on the command line; the
+# model is the sleeper's own.
+proc wake::main {arguments} {
     global env
     variable columns
+    variable sleeper
+    variable neighbour
+    variable model
+    switch [llength $arguments] {
+        0 {}
+        2 {
+            lassign $arguments sleeper neighbour
+            set model verilog/$sleeper.v
+        }
+        default {error "usage: tclsh benches/wake.tcl ?SLEEPER NEIGHBOUR?"}
+    }
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {error "$name is not set: run this bench through signoff"}
     }
@@ -293,7 +306,7 @@ proc wake::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch wake::main message]} {
+    if {[catch {wake::main $argv} message]} {
         puts stderr "wake: $message"
         exit 1
     }

@@ -27,7 +27,7 @@ namespace eval char {
     # PMOS loads near the edge of saturation reach their low level with
     # about five times the rppd load's time constant (0.6 ns at 40 fF at
     # ss), so their delay runs are longer.
-    variable settle_by_cell {cml_dlatch_p 3e-9}
+    variable settle_by_cell {cml_dlatch_p 3e-9 cml_dlatch_p_sleep 3e-9}
     variable settle_window 0.5e-9
     variable capacitance_slew 0.05
 

@@ -2,5 +2,5 @@ set cell cml_dlatch_p_sleep
 set columns 60
 set track_pattern DABBAD
 set load {kind pmos width 0.4 length 0.13 fingers 10}
-set sleep {switch {w 0.15 l 2 small_w 0.3 inverter_w 0.15 inverter_l 4} decap {w 1.5 l 3} soft {w 2 l 1}}
+set sleep {switch {w 0.15 l 2 small_w 0.3 inverter_w 0.15 inverter_l 3} decap {w 1.5 l 3} soft {w 2 l 1}}
 source [file join [file dirname [file normalize [info script]]] lib latch.tcl]

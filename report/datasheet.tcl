@@ -55,11 +55,26 @@ set tables {
         "Tail-current fall of an always-on neighbour" wake neighbour_fall       A/A %.3f
         "VBN dip while it wakes"                    wake   vbn_dip_mv           mV  %.2f
     }
+    {cml_dlatch_p_sleep} cml_dlatch_p_sleep {tt ss_temp_-40 ss_temp_125} {
+        "Single-ended swing"                        latch_p_sleep swing_mv      mV  %.0f
+        "Tail current"                              latch_p_sleep tail_ua       uA  %.1f
+        "Tail VDS, least of track and hold"         latch_p_sleep tail_vds_v    V   %.3f
+        "Clock-pair VDS, least of track and hold"   latch_p_sleep clock_vds_v   V   %.3f
+        "Hold margin against an opposing D"         latch_p_sleep hold_margin   V/V %.3f
+        "CLK to Q, Q falling, into one cml_buf_x1"  latch_p_sleep clk_q_ps      ps  %.1f
+        "Wake-up, STBY falling to 90% tail current" wake_p wake_tail_ns         ns  %.1f
+        "Wake-up, STBY falling to Q following D"    wake_p wake_q_ns            ns  %.1f
+        "Tail-current fall of an always-on neighbour" wake_p neighbour_fall     A/A %.3f
+        "VBN dip while it wakes"                    wake_p vbn_dip_mv           mV  %.2f
+    }
     {Standby current, STBY asserted} none {tt_temp_27 tt_temp_125 ss_temp_27 ss_temp_125} {
         "cml_dlatch_r_sleep"                        standby r_sleep_na          nA  %.3g
+        "cml_dlatch_p_sleep"                        standby p_sleep_na          nA  %.3g
         "cml_dlatch_r"                              standby r_ua                uA  %.1f
         "cml_dlatch_p"                              standby p_ua                uA  %.1f
         "cml_bias, own supply besides IREF"         standby bias_ua             uA  %.1f
+        "VBN part of it"                            standby bias_vbn_ua         uA  %.1f
+        "VBP part of it"                            standby bias_vbp_ua         uA  %.1f
         "sg13g2_dlhq_1, for comparison"             standby kit_na              nA  %.3g
     }
     {Dividers of two latches, sine clock at the CML levels} none {tt ss_temp_-40 ss_temp_125} {

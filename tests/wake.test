@@ -297,6 +297,46 @@ test model-no-wake {a model without a wake-up time is read as leaving x within a
     format %.3f [wake::model_time [file join $folder model.log] [expr {[dict get $schedule stby_fall] * 1e9}]]
 } -result 0.286
 
+test model-twin-p {with STBY low from time zero the model of cml_dlatch_p_sleep matches cml_dlatch_p over 2000 random steps} -body {
+    icarus twin_p {`timescale 1ns/1ps
+module bench;
+    reg D = 1'b0, D_b = 1'b1, CLK = 1'b0, CLK_b = 1'b1, STBY = 1'b0;
+    wire Q, Q_b, Q_twin, Q_b_twin, VBN, VBP;
+    integer seed = 11, count, differ = 0;
+    cml_dlatch_p_sleep sleeper (.D(D), .D_b(D_b), .CLK(CLK), .CLK_b(CLK_b), .Q(Q), .Q_b(Q_b), .VBN(VBN), .VBP(VBP), .STBY(STBY));
+    cml_dlatch_p twin (.D(D), .D_b(D_b), .CLK(CLK), .CLK_b(CLK_b), .Q(Q_twin), .Q_b(Q_b_twin), .VBN(VBN), .VBP(VBP), .STBY(STBY));
+    initial begin
+        for (count = 0; count < 2000; count = count + 1) begin
+            #0.137;
+            if ({Q, Q_b} !== {Q_twin, Q_b_twin}) differ = differ + 1;
+            if ($random(seed) & 1) begin CLK = ~CLK; CLK_b = ~CLK_b; end
+            else begin D = ~D; D_b = ~D_b; end
+        end
+        $display("%0d differ", differ);
+    end
+endmodule
+} [file join $root verilog cml_dlatch_p_sleep.v] [file join $root verilog cml_dlatch_p.v]
+} -result {0 differ}
+
+test model-no-wake-p {the model of cml_dlatch_p_sleep without a wake-up time also leaves x within a clock period} -body {
+    set schedule [wake::schedule]
+    set folder [file join $scratch no_wake_p]
+    file mkdir $folder
+    set handle [open [file join $folder model.log] w]
+    puts -nonewline $handle [icarus no_wake_p [wake::testbench $schedule cml_dlatch_p_sleep {#(.wake_ns(0), .pulse_ns(0.0856))}] [file join $root verilog cml_dlatch_p_sleep.v]]
+    close $handle
+    format %.3f [wake::model_time [file join $folder model.log] [expr {[dict get $schedule stby_fall] * 1e9}]]
+} -result 0.286
+
+# ARGUMENTS
+test arguments-one {a sleeper named without its twin fails} -body {
+    wake::main cml_dlatch_p_sleep
+} -returnCodes error -result {usage: tclsh benches/wake.tcl ?SLEEPER NEIGHBOUR?}
+
+test arguments-three {three names fail} -body {
+    wake::main {cml_dlatch_p_sleep cml_dlatch_p extra}
+} -returnCodes error -result {usage: tclsh benches/wake.tcl ?SLEEPER NEIGHBOUR?}
+
 test model-markers {the model keeps one pair of specify markers for char/specify.tcl} -body {
     set handle [open $sleeper]
     set lines [lmap line [split [read $handle] \n] {string trim $line}]

@@ -93,7 +93,7 @@ C {lab_pin.sym} 1120 320 0 1 {name=l68 lab=tg}
 C {lab_pin.sym} 1080 350 0 0 {name=l69 lab=STBY}
 C {lab_pin.sym} 1120 380 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 1120 350 0 1 {name=l71 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 350 0 0 {name=MIP l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 350 0 0 {name=MIP l=3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 320 0 1 {name=l72 lab=VDD}
 C {lab_pin.sym} 1280 350 0 0 {name=l73 lab=STBY}
 C {lab_pin.sym} 1320 380 0 1 {name=l74 lab=stby_b}

@@ -37,7 +37,7 @@ cml_bias is placed alone on its own supply, and its rows leave out IREF. A secon
 
 A clock path is charged with 16 latches, the VBN part of one cml_bias and its IREF, because a path that is powered down between bursts can have a bias cell of its own. A path of PMOS-load latches is charged with the VBP part as well, since the replica loop serves only the PMOS loads. At every column the clock path of 16 cml_dlatch_r_sleep draws the least current.
 
-The sum of cut-off devices is a second figure for cml_dlatch_r_sleep. The same bench holds copies of the ten 4/0.5 um tail fingers, the tail and pair dummies and the off 0.15/4 um PMOS of the STBY inverter, each cut off as in the latch and with its drain at the voltage of its net there, and adds their currents. The soft-start NMOS is not copied, since its source, drain and body are all on VSS.
+The sum of cut-off devices is a second figure for cml_dlatch_r_sleep. The same bench holds copies of the ten 4/0.5 um tail fingers, the tail and pair dummies and the off 0.15/3 um PMOS of the STBY inverter, each cut off as in the latch and with its drain at the voltage of its net there, and adds their currents. The soft-start NMOS is not copied, since its source, drain and body are all on VSS.
 
 A CML latch in standby holds no state. With its tail cut, both outputs of a sleep latch rise to VDD, and after STBY falls its state is undefined until the first transparent phase (CLK high).
 
