@@ -7,7 +7,12 @@ lassign $argv document logs config run
 # TABLE
 # latches as label and bench, run folders as columns, then rows of figure
 # label, figure name, unit and format
-set latches {cml_dlatch_r latch cml_dlatch_p latch_p}
+set latches {
+    cml_dlatch_r       latch
+    cml_dlatch_p       latch_p
+    cml_dlatch_r_sleep latch_r_sleep
+    cml_dlatch_p_sleep latch_p_sleep
+}
 set wheres {tt ss_temp_-40 ss_temp_125}
 set rows {
     "Single-ended swing"                  swing_mv    mV  %.0f
@@ -65,7 +70,7 @@ foreach where $wheres {
     append header " [figures::heading $where] |"
     append rule "---|"
 }
-set lines [list "" "Active figures of both latches, from $run." "" "$header Unit |" "$rule---|"]
+set lines [list "" "Active figures of every latch, from $run." "" "$header Unit |" "$rule---|"]
 foreach {label name unit format} $rows {
     foreach {cell bench} $latches {
         set values {}
