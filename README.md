@@ -13,6 +13,7 @@ Every cell is a LEF block on one template (15.12 um high, 0.48 um column grid), 
 | cml_dlatch_r | Q = D while CLK is high, rppd loads | built |
 | cml_dlatch_p | Q = D while CLK is high, PMOS loads on VBP | built |
 | cml_dlatch_r_sleep | as cml_dlatch_r, tail cut with STBY high | built |
+| cml_dlatch_p_sleep | as cml_dlatch_p, tail cut with STBY high | built |
 
 The remaining cells of the architecture are listed in signoff/pending with the step that builds them.
 
@@ -44,7 +45,7 @@ The locked part of the specification (kinds, kit, corners and the acceptance row
 | ngspice | 45 | with the kit's OSDI models |
 | KLayout | 0.30.8 | DRC through signoff, and the Python module for GDS post-processing |
 | tclsh with tcllib | 8.6.16, tcllib 2.0 | characterisation, reports and tests |
-| Icarus Verilog | 13.0 | runs the sleep latch's Verilog model in the wake-up bench and its tests |
+| Icarus Verilog | 13.0 | runs the sleep latches' Verilog models in the wake-up benches and their tests |
 | Python | 3.11 or newer | tomllib reads the configuration |
 
 The PDK is IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2`, with the kit's Magic device generators, xschem symbols and ngspice models. .ci/run installs the Debian packages it uses where they are missing, calls `make test`, and ends with the count of test cases over every tcltest file that ran, as a line `N passed, N failed` (tests/count.tcl). A test file whose totals are missing or garbled fails the run.
