@@ -104,12 +104,12 @@ Each case was run with the shortest simulation that shows it, where its part exi
      - Rails sized only for current density let VSS rise along a row and starve the far tails.
      - high
      - The rail bench puts the rail resistance of two rows between straps. With six x1 widths between straps the middle cell rose 4.4 mV and lost 5.3% of its tail current at tt, more than the case estimated, because the mirror runs at low overdrive. The datasheet now allows four x1 widths (90 um of rail) between straps.
-     - Rows rail_vss_rise (at most 5 mV), rail_tail_drop (at most 3%) and rail_strap_current (at most 1.26 mA). The row wake-up bench takes the rail resistance in step 4 (pending: plan:review:second_review_3).
+     - Rows rail_vss_rise (at most 5 mV), rail_tail_drop (at most 3%) and rail_strap_current (at most 1.26 mA). The row wake-up bench (benches/row.tcl) puts the same rail resistance, doubled for the flipped row that shares each rail, under 16 waking cml_dlatch_r_sleep with straps at most 90 um apart, and its rows row_vss_rise_tt and row_vss_rise_ss hold the greatest cell VSS to 5 mV. The case is closed.
    * - 4
      - A VBN dip of 1/11 during a row wake-up cuts an always-on neighbour's tail by about 30%.
      - high
      - The rail bench shows the tail moving 1.2% per mV of VBN against its source, so a 10% fall allows about 8 mV of dip. The neighbour's limit is a fall of at most 10%. Decoupling alone would take about 8 pF a cell, so the wake is paced instead: the 2 um gates of the transmission gate let the tail gate charge over tens of ns, and the follower of cml_bias supplies the charge. In a sizing run at tt (the extracted twin's core with its tail gate moved to the switch), 24 um^2 of NMOS gate on VBN in place of 4 um^2 took the neighbour's fall only from 4.6% to 4.2%, so the cell's own decoupling stays small (1.5/3 um, 4.5 um^2).
-     - Rows wake_neighbour_fall_tt and wake_neighbour_fall_ss for one cml_dlatch_r_sleep waking beside an always-on cml_dlatch_r. The row of 16, and the VBN driver sized for it, come with the row bench in step 4 (pending: plan:review:second_review_4).
+     - Rows wake_neighbour_fall_tt and wake_neighbour_fall_ss for one cml_dlatch_r_sleep waking beside an always-on cml_dlatch_r. The row bench wakes 16 cml_dlatch_r_sleep with the always-on latch at the far end of the VBN line, and its rows row_neighbour_fall_* and row_vbn_dip_* hold the fall to 10% and the dip to 8 mV. The pacing for a row is the soft start of the fourth round. At tt the fall is just over its row, so the case stays open (pending: plan:review:second_review_4).
 
 Third round: the latch redrawn for speed
 ----------------------------------------
@@ -150,3 +150,34 @@ The third round of the design review took up the change that makes the latch cor
      - low
      - char/edge.tcl takes the edge from its last upward crossing of share 0 before 50% and keeps it rising with a running maximum. The dip it removes is 2.5% of the swing at tt (8.9 mV), larger than the 0.1% the review expected, because the driving buffer's coupling bump passes on.
      - signoff/edge.toml, the tests char-waveform-* and char-edge-* of tests/char.test, and the arcs check, which passes at tt and ss with the declared edge. The independent bench now agrees with the tables within 2.1%.
+
+Fourth round: a row of sleep latches waking together
+----------------------------------------------------
+
+The fourth round took up the row wake-up bench and the cost of characterising five latches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pacing chosen for one cell does not hold a row. Sixteen cml_dlatch_r_sleep waking together cut the always-on neighbour's tail by 34.5% at tt (VBN 33 mV down at the far end of the line), because the NMOS of the transmission gate opens fully on the STBY edge and the tail gates draw their charge from VBN at once.
+     - high
+     - A soft start. The STBY inverter's PMOS is a weak 0.15/3 um device and a 2/1 um NMOS gate on stby_b slows its rise, so the transmission gate opens over about 20 ns and tg follows stby_b up. cml_bias is unchanged. We sized it with benches/row.tcl at tt on the compact layout's extracted netlist, with the two devices resized in the netlist. With the 2 um^2 capacitor, PMOS lengths of 2, 3, 3.5 and 4 um gave falls of 14.0%, 10.3%, 9.2% and 9.4% and row wake-up times of 45, 50, 52 and 55 ns; 2 um with 1 um^2 gave 17.9% and 42 ns. A single cell at ss 125 C wakes within the published 100 ns only up to 3 um (96.9 ns at 3 um, 107.7 ns at 4 um). Three times the cell's VBN decoupling made the fall worse (11.0%).
+     - The row bench's rows (row_vbn_dip_*, row_neighbour_fall_*, row_vss_rise_*, row_wake_*) and the wake-up rows of both sleep latches. The fall at tt, the dip and the single cell's time to Q following D are listed misses in signoff/pending with their figures, since no soft start meets them together with the published wake-up time.
+   * - 2
+     - The STBY wiring of the first soft-start layout coupled 2.37 fF into VBN in each sleep cell, and its edge alone took about 7% off the neighbour in a row of 16.
+     - medium
+     - The switch blocks were redrawn more compactly (58 and 60 columns): the VBN decoupling stands above the tracks and the inverter's PMOS upright beside the loads. The coupling fell to 1.22 fF, and the fall from the edge alone to about a third of the row's.
+     - The extracted netlists (Cw between STBY and VBN) and the row bench.
+   * - 3
+     - One deck holding every point of a table as its own copy costs more CPU than a run per point. Each copy's PWL sources add breakpoints that step every other copy: a setup step of 8 copies took 22.6 s against 1.85 s for copy 0 alone, and a delay run of 9 copies 28.0 s against 2.1 s. Ten latch jobs took about 44 minutes on 2 cores.
+     - high
+     - Every point is its own ngspice run in its own folder. The stimulus, measures, six bisection steps and options are unchanged.
+     - tests/char.test, the Liberty files compared before and after, and the CI time in doc/budget.md.
+

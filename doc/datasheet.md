@@ -57,13 +57,15 @@ cml_dlatch_p is cml_dlatch_r with PMOS loads in triode in place of the rppd load
 
 The ss corner uses wcs resistors, so both latches swing most there. The least swing of cml_dlatch_p is 318 mV at ff (-40 C) and that of cml_dlatch_r 319 mV at tt_rlow, both from `signoff run benches/corners.toml --only spec` (`make corners`) on tree aa37e86, whose figures at every corner are in doc/corners.md. The same run holds standby_ratio_r at every corner, at 27 C and 125 C, with its least margin at ff and 125 C (0.0094 against 0.01).
 
-## cml_dlatch_r_sleep
+## cml_dlatch_r_sleep and cml_dlatch_p_sleep
 
-cml_dlatch_r_sleep is cml_dlatch_r with a switch on the gate of its tail, drawn by the same generator. The tail gates sit on a local net (tg) in place of VBN. With STBY low a transmission gate (0.15/2 um NMOS and PMOS) joins tg to VBN. With STBY high it opens and a 0.3/0.13 um NMOS pulls tg to VSS, so the tail and its mirror branch carry only leakage and both outputs rise to VDD. A small inverter makes the gate's complement. No device stands in series with the tail, so the active figures are the twin's.
+The sleep latches are cml_dlatch_r and cml_dlatch_p with a switch on the gate of their tail, drawn by the same generator. The tail gates sit on a local net (tg) in place of VBN. With STBY low a transmission gate (0.15/2 um NMOS and PMOS) joins tg to VBN. With STBY high it opens and a 0.3/0.13 um NMOS pulls tg to VSS, so the tail and its mirror branch carry only leakage and both outputs rise to VDD. No device stands in series with the tail, so the active figures are the twins'.
 
-The 2 um gates of the transmission gate pace the wake. When one cell wakes, its tail gate takes its charge from VBN slowly enough that the follower of cml_bias supplies it with a dip of a few mV, and an always-on latch on the same VBN keeps at least 90% of its tail current (wake bench). A row of sleep latches waking together is not yet held to this. A first run of 16 at tt cut the neighbour's tail by 35%, so until the row bench and the pacing for it are in place, a block should keep one sleep latch to each cml_bias and STBY line. A 1.5/3 um NMOS on VBN is the cell's own decoupling. The switch devices stand inside the p+ ring right of the tail row and the two PMOS in an n-well of their own right of the ring, under the tracks, with an n+ tap whose Metal1 reaches the VDD rail.
+The wake is paced by a soft start. The inverter that makes the complement of STBY has a weak 0.15/3 um PMOS, and a 2/1 um NMOS gate on its output slows its rise, so the NMOS of the transmission gate opens over about 20 ns and tg follows its gate up. The tail gates then draw their charge from VBN slowly enough for the follower of cml_bias to supply a row of them. The row bench wakes 16 cml_dlatch_r_sleep together on one cml_bias, with the rails and the VBN line as resistors and an always-on cml_dlatch_r at the far end of the line. Its table below gives the VBN dip and the share of its tail current that the always-on latch loses. At tt that share is just over the 10% of its row, so a block that wakes 16 sleep latches at once should give always-on latches a VBN line of their own or stagger STBY. A 1.5/3 um NMOS on VBN is the cell's own decoupling.
 
-The state is lost in standby and is undefined after STBY falls until the first transparent phase. The Verilog model gives x on Q and Q_b from STBY rising until CLK has been high for its minimum pulse width after the published wake-up time of 100 ns (the limit of row wake_tail_ss). The sign-off command holds STBY low in its logic and arcs checks, so standby and wake-up are judged only by the standby and wake benches and their rows.
+The switch devices stand inside the p+ ring right of the tail row, the decoupling above the tracks, and the two PMOS right of the loads in one n-well with an n+ tap to VDD. cml_dlatch_r_sleep is 58 columns wide and cml_dlatch_p_sleep 60.
+
+The state is lost in standby and is undefined after STBY falls until the first transparent phase. The Verilog models give x on Q and Q_b from STBY rising until CLK has been high for its minimum pulse width after the published wake-up time of 100 ns (the limit of rows wake_tail_ss, wake_p_tail_ss and row_wake_ss). The sign-off command holds STBY low in its logic and arcs checks, so standby and wake-up are judged only by the standby, wake and row benches and their rows.
 
 Timing and capacitance tables for every cell are in lib/abba_latch_tt.lib and lib/abba_latch_ss.lib, characterised on the extracted netlists at 50% of each pin's own levels. Every input is driven with the normalised output edge of the extracted cml_buf_x1 (signoff/edge.toml, written by `make edge`), stretched to each table's 20% to 80% transition, because a real CML edge passes 50% early and then settles slowly. The sign-off command re-simulates the arcs with the same edge.
 

@@ -1,6 +1,6 @@
 # abba-latch latch study
 
-We compare two CML D-latches for the optical link's clock path. cml_dlatch_r has rppd loads and cml_dlatch_p has PMOS loads in triode. Both are drawn by the same generator and share every device but the load: the tail of ten mirror units, the clock pair, the track pair and the cross-coupled hold pair, each pair four 2/0.13 um fingers a side in ABBA order. Load type is therefore the only difference between the two cells.
+We compare CML D-latches for the optical link's clock path. cml_dlatch_r has rppd loads and cml_dlatch_p has PMOS loads in triode. Both are drawn by the same generator and share every device but the load: the tail of ten mirror units, the clock pair, the track pair and the cross-coupled hold pair, each pair four 2/0.13 um fingers a side in ABBA order. Load type is therefore the only difference between the two cells. cml_dlatch_r_sleep and cml_dlatch_p_sleep are the same latches with a switch on the tail gate that cuts the tail while STBY is asserted.
 
 A PMOS load with its gate on VSS changes its resistance by more than a factor of two between ff at -40 C and ss at 125 C, which would move the swing from about 190 mV to 570 mV. The load gates of cml_dlatch_p are on VBP instead. A replica loop in cml_bias sets it: two fingers of the PMOS load (a fifth of the load) carry a fifth of a tail's current beside five rppd loads in series carrying the same, and an amplifier drives VBP until the fingers drop what the rppd loads drop. Both latches thus have the rppd swing and follow the same resistor corner, and a difference between them in the tables comes from the load type alone.
 
@@ -8,7 +8,7 @@ The active table also gives the toggle rate of a divider of two latches of each 
 
 ## Active figures
 
-Every figure comes from the extracted layout of each latch, biased by the extracted cml_bias and simulated in ngspice with the kit's models. The two latch testbenches (benches/latch.sp and benches/latch_p.sp) differ only in the cell they place and share the rest through benches/latch.inc, with ideal CML sources on D and CLK and one cml_buf_x1 on Q. `make` runs them through `signoff sim` at tt (1.2 V, 27 C) and at ss (1.08 V, wcs resistors and capacitors) at -40 C and at 125 C.
+Every figure comes from the extracted layout of each latch, biased by the extracted cml_bias and simulated in ngspice with the kit's models. The latch testbenches (benches/latch.sp, latch_p.sp, latch_r_sleep.sp and latch_p_sleep.sp) differ only in the cell they place and share the rest through benches/latch.inc, with ideal CML sources on D and CLK and one cml_buf_x1 on Q. The sleep latches run with STBY low. `make` runs them through `signoff sim` at tt (1.2 V, 27 C) and at ss (1.08 V, wcs resistors and capacitors) at -40 C and at 125 C.
 
 - Swing is single-ended, Q high less Q low.
 - Tail current is the latch's own supply current.
@@ -45,11 +45,11 @@ At tt the divider of the kit's sg13g2_dfrbp_1, clocked rail to rail, divides fro
 
 ## Standby
 
-The link powers its clock path down between bursts, so we compare the current each latch draws with STBY asserted. cml_dlatch_r_sleep is cml_dlatch_r with a switch on its tail gate. In standby a transmission gate from VBN opens and an NMOS pulls the tail gate to VSS, so the tail and its mirror branch carry only leakage. The always-on latches do not read STBY and keep their tail current. cml_bias stays on, so a sleeping latch wakes as fast as its own tail gate charges.
+The link powers its clock path down between bursts, so we compare the current each latch draws with STBY asserted. In standby a transmission gate from VBN to the tail gate of a sleep latch opens and an NMOS pulls the tail gate to VSS, so the tail and its mirror branch carry only leakage. The always-on latches do not read STBY and keep their tail current. cml_bias stays on, so a sleeping latch wakes as fast as its own tail gate charges. A soft start paces that charge: the STBY inverter's PMOS is a weak 0.15/3 um device and a 2/1 um NMOS gate sits on its output, so the transmission gate opens over about 20 ns and a row of latches waking together does not pull VBN down all at once.
 
-The Verilog model of cml_dlatch_r_sleep gives x on Q and Q_b from STBY rising until CLK has been high for its minimum pulse width after the published wake-up time of 100 ns, and the wake-up bench holds the model's x window against the extracted latch.
+The Verilog models of both sleep latches give x on Q and Q_b from STBY rising until CLK has been high for its minimum pulse width after the published wake-up time of 100 ns, and the wake-up benches hold each model's x window against its extracted latch.
 
-benches/standby.sp places each cell on its own supply, with one cml_bias biasing the CML latches and a second cml_bias alone for its own row, and the kit's sg13g2_dlhq_1 extracted by `signoff extract`. `make` runs it through `signoff sim` at tt and ss, each at 27 C and 125 C. The spec row standby_ratio_r requires cml_dlatch_r_sleep to draw at most 1% of the current of cml_dlatch_r.
+benches/standby.sp places each cell on its own supply, with one cml_bias biasing the CML latches and a second cml_bias alone for its own row, and the kit's sg13g2_dlhq_1 extracted by `signoff extract`. `make` runs it through `signoff sim` at tt and ss, each at 27 C and 125 C. The spec rows standby_ratio_r and standby_ratio_p require each sleep latch to draw at most 1% of the current of its always-on twin.
 
 <!-- generated by report/standby.tcl; do not edit by hand -->
 
