@@ -7,8 +7,9 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-CONFIGS := signoff/abba_latch.toml
 LIBRARY := signoff/abba_latch.toml
+MATCHING := signoff/matching.toml
+CONFIGS := $(LIBRARY) $(MATCHING)
 CELLS := cml_bias cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep cml_dlatch_p_sleep
 TIMED_CELLS := cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep cml_dlatch_p_sleep
 CORNERS := tt ss
@@ -21,12 +22,17 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
 BENCHES := bias buffer latch latch_p latch_r_sleep latch_p_sleep rail divider standby wake wake_p row
 
+# study layouts, signed off by the matching configuration only
+STUDY_CELLS := cml_dlatch_r_aabb
+STUDY_VIEWS := $(STUDY_CELLS:%=build/netlist/%.spice) $(STUDY_CELLS:%=build/gds/%.gds) \
+    $(STUDY_CELLS:%=build/extracted/%.spice)
+
 .PHONY: all views install report corners edge test checks unit test-files signoff adopt clean
 
 # BUILD AND INSTALL
 all: views install report
 
-views: $(NETLISTS) $(GDS) $(BUILT_LEF) $(EXTRACTED) $(BUILT_LIB)
+views: $(NETLISTS) $(GDS) $(BUILT_LEF) $(EXTRACTED) $(BUILT_LIB) $(STUDY_VIEWS)
 
 # Copies only what changed, so an unchanged LEF does not make the
 # characterisation that reads it stale.
@@ -54,6 +60,12 @@ build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(LIBRARY)
 	@mkdir -p build/log
 	signoff extract $(LIBRARY) $* > build/log/$*.extract.txt 2>&1 || { tail -20 build/log/$*.extract.txt; exit 1; }
+
+# A study cell is not in the library, so its match runs under the
+# matching configuration.
+$(STUDY_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(MATCHING)
+	@mkdir -p build/log
+	signoff extract $(MATCHING) $* > build/log/$*.extract.txt 2>&1 || { tail -20 build/log/$*.extract.txt; exit 1; }
 
 # BENCH TEMPLATE
 build/template.spice: tech/template_spice.tcl tech/template.tcl $(CELLS:%=lef/%.lef)
@@ -153,9 +165,9 @@ checks:
 # Every file runs, also after one fails, so that .ci/run can count them all.
 TESTS := tests/count.test tests/template.test tests/report.test tests/study.test \
     tests/char.test tests/figures.test tests/independent.test tests/divider.test \
-    tests/standby.test tests/wake.test tests/row.test
+    tests/standby.test tests/wake.test tests/row.test tests/centroid.test
 
-unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS)
+unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS) $(STUDY_CELLS:%=build/gds/%.gds)
 	@status=0; for file in $(TESTS); do echo "tclsh $$file"; tclsh $$file || status=1; done; exit $$status
 	tclsh check/independent.tcl
 

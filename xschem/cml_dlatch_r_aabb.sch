@@ -1,0 +1,77 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tail: five two-finger units, ten 4/0.5 mirror fingers, 200 uA from VBN; each side of a pair two two-finger units of 2/0.13} 40 -520 0 0 0.3 0.3 {}
+T {loads: rppd w = 1 um, l = (1760 - 70) x 1 / 260 = 6.5 um} 40 -490 0 0 0.3 0.3 {}
+T {dummies: one 2/0.13 finger at each end of a pair strip, drain on the strip's source, gate and source on VSS} 40 -430 0 0 0.3 0.3 {}
+T {transparent while CLK is high: the clock pair steers the tail to the track pair (ts) or the hold pair (hs)} 40 -460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MT l=0.5u w=8u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l1 lab=tail}
+C {lab_pin.sym} 280 200 0 0 {name=l2 lab=VBN}
+C {lab_pin.sym} 320 230 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 320 200 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 80 0 0 {name=MC l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 50 0 1 {name=l5 lab=ts}
+C {lab_pin.sym} 180 80 0 0 {name=l6 lab=CLK}
+C {lab_pin.sym} 220 110 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 220 80 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 80 0 0 {name=MCB l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 50 0 1 {name=l9 lab=hs}
+C {lab_pin.sym} 400 80 0 0 {name=l10 lab=CLK_b}
+C {lab_pin.sym} 440 110 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} 440 80 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -50 0 0 {name=MD l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -80 0 1 {name=l13 lab=Q_b}
+C {lab_pin.sym} 80 -50 0 0 {name=l14 lab=D}
+C {lab_pin.sym} 120 -20 0 1 {name=l15 lab=ts}
+C {lab_pin.sym} 120 -50 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -50 0 0 {name=MDB l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -80 0 1 {name=l17 lab=Q}
+C {lab_pin.sym} 240 -50 0 0 {name=l18 lab=D_b}
+C {lab_pin.sym} 280 -20 0 1 {name=l19 lab=ts}
+C {lab_pin.sym} 280 -50 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -50 0 0 {name=MH l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -80 0 1 {name=l21 lab=Q_b}
+C {lab_pin.sym} 400 -50 0 0 {name=l22 lab=Q}
+C {lab_pin.sym} 440 -20 0 1 {name=l23 lab=hs}
+C {lab_pin.sym} 440 -50 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -50 0 0 {name=MHB l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -80 0 1 {name=l25 lab=Q}
+C {lab_pin.sym} 560 -50 0 0 {name=l26 lab=Q_b}
+C {lab_pin.sym} 600 -20 0 1 {name=l27 lab=hs}
+C {lab_pin.sym} 600 -50 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/rppd.sym} 120 -200 0 0 {name=RA w=1e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 -230 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 120 -170 0 1 {name=l30 lab=Q_b}
+C {sg13g2_pr/rppd.sym} 280 -200 0 0 {name=RB w=1e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 -230 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 280 -170 0 1 {name=l32 lab=Q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 80 0 0 {name=MXC l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 50 0 1 {name=l40 lab=tail}
+C {lab_pin.sym} 720 80 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 760 110 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 760 80 0 1 {name=l43 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -50 0 0 {name=MXT l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 -80 0 1 {name=l44 lab=ts}
+C {lab_pin.sym} 720 -50 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 760 -20 0 1 {name=l46 lab=VSS}
+C {lab_pin.sym} 760 -50 0 1 {name=l47 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -50 0 0 {name=MXH l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -80 0 1 {name=l48 lab=hs}
+C {lab_pin.sym} 860 -50 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 900 -20 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 900 -50 0 1 {name=l51 lab=VSS}
+C {ipin.sym} -200 -300 0 0 {name=p1 lab=D}
+C {ipin.sym} -200 -270 0 0 {name=p2 lab=D_b}
+C {ipin.sym} -200 -240 0 0 {name=p3 lab=CLK}
+C {ipin.sym} -200 -210 0 0 {name=p4 lab=CLK_b}
+C {opin.sym} -120 -300 0 0 {name=p5 lab=Q}
+C {opin.sym} -120 -270 0 0 {name=p6 lab=Q_b}
+C {iopin.sym} -200 -180 0 1 {name=p7 lab=VBN}
+C {iopin.sym} -200 -150 0 1 {name=p8 lab=VBP}
+C {ipin.sym} -200 -120 0 0 {name=p9 lab=STBY}
+C {iopin.sym} -200 -90 0 1 {name=p10 lab=VDD}
+C {iopin.sym} -200 -60 0 1 {name=p11 lab=VSS}
