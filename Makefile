@@ -9,6 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 CONFIGS := signoff/abba_latch.toml
 LIBRARY := signoff/abba_latch.toml
+MATCHING := signoff/matching.toml
 CELLS := cml_bias cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep cml_dlatch_p_sleep
 TIMED_CELLS := cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep cml_dlatch_p_sleep
 CORNERS := tt ss
@@ -21,7 +22,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
 BENCHES := bias buffer latch latch_p latch_r_sleep latch_p_sleep rail divider standby wake wake_p row
 
-.PHONY: all views install report corners edge test checks unit test-files signoff adopt clean
+.PHONY: all views install report corners edge montecarlo test checks unit test-files signoff adopt clean
 
 # BUILD AND INSTALL
 all: views install report
@@ -68,13 +69,16 @@ SCHEMATIC_RUNS := build/benches/schematic/bias.done build/benches/schematic/buff
 
 # signoff sim exits 1 when a row is missed, which the sign-off run judges
 # with signoff/pending; here a bench fails only when a run left no log
-# with figures.
+# with figures. The second argument names another configuration than the
+# library's.
+sim_folder = build/signoff/$(basename $(notdir $(or $(1),$(LIBRARY)))).sim.$*
+
 define simulate
 	@mkdir -p $(@D)
-	@rm -rf build/signoff/abba_latch.sim.$* $(@D)/$*
-	-signoff sim $(LIBRARY) $* $(1) > $(@D)/$*.txt 2>&1
-	@cp -r build/signoff/abba_latch.sim.$*/spec/$* $(@D)/$* || { tail -5 $(@D)/$*.txt; exit 1; }
-	@for folder in $(@D)/$*/*/; do cp build/signoff/abba_latch.sim.$*/spice/.spiceinit $$folder; done
+	@rm -rf $(call sim_folder,$(2)) $(@D)/$*
+	-signoff sim $(or $(2),$(LIBRARY)) $* $(1) > $(@D)/$*.txt 2>&1
+	@cp -r $(call sim_folder,$(2))/spec/$* $(@D)/$* || { tail -5 $(@D)/$*.txt; exit 1; }
+	@for folder in $(@D)/$*/*/; do cp $(call sim_folder,$(2))/spice/.spiceinit $$folder; done
 	@tclsh report/runs.tcl $(@D)/$* || { tail -5 $(@D)/$*.txt; exit 1; }
 	@touch $@
 endef
@@ -93,18 +97,25 @@ build/benches/layout/wake_p.done: build/benches/layout/%.done: benches/wake.tcl 
 build/benches/schematic/%.done: build/benches/layout/%.done $(NETLISTS)
 	$(call simulate,--schematic)
 
+# the gradient bench of the matching study, which reads both layouts
+build/benches/matching/gradient.done: build/benches/matching/%.done: study/%.tcl benches/runs.tcl $(MATCHING) \
+    build/gds/cml_dlatch_r.gds build/gds/cml_dlatch_r_aabb.gds build/extracted/cml_bias.spice
+	$(call simulate,,$(MATCHING))
+
 # REPORT TABLES
 # The tree is dirty only where files beyond doc/ differ, since the tables
 # being written are in doc/.
 RUN_TEXT = on tree $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo -dirty), $$(date -u +%Y-%m-%d)
 
-report: install $(BENCH_RUNS)
+report: install $(BENCH_RUNS) build/benches/matching/gradient.done
 	tclsh report/datasheet.tcl doc/datasheet.md build/benches/layout lef \
 	    "\`signoff sim $(LIBRARY) BENCH\` $(RUN_TEXT)"
 	tclsh report/study.tcl doc/report.md build/benches/layout $(LIBRARY) \
 	    "\`signoff sim $(LIBRARY) BENCH\` $(RUN_TEXT)"
 	tclsh report/standby.tcl doc/report.md build/benches/layout \
 	    "\`signoff sim $(LIBRARY) standby\` $(RUN_TEXT)"
+	tclsh report/matching.tcl doc/report.md build/benches/matching \
+	    "\`signoff sim $(MATCHING) gradient\` $(RUN_TEXT)"
 
 # CORNERS BEYOND CI
 # The command exits 1 when a row fails that signoff/pending does not list;
@@ -121,6 +132,14 @@ corners: views build/template.spice
 # buffer, and is kept out of views so that a build does not rewrite it.
 edge: build/extracted/cml_buf_x1.spice build/extracted/cml_bias.spice lef/cml_buf_x1.lef
 	tclsh char/edge.tcl $(LIBRARY) signoff/edge.toml build/edge
+
+# RANDOM OFFSET
+# Out of CI, about four minutes: the track pair's offset over mismatch
+# samples at fixed seeds; it rewrites its own table in the report.
+montecarlo: build/extracted/cml_dlatch_r.spice build/extracted/cml_bias.spice build/gds/cml_dlatch_r.gds
+	tclsh study/montecarlo.tcl $(LIBRARY) build/montecarlo
+	tclsh report/montecarlo.tcl doc/report.md build/montecarlo/montecarlo.log \
+	    "\`make montecarlo\` $(RUN_TEXT)"
 
 # CHARACTERISATION
 CHAR := $(filter-out char/edge.tcl,$(wildcard char/*.tcl)) $(LIBRARY) signoff/edge.toml signoff/abba_latch.limits.toml
@@ -153,7 +172,7 @@ checks:
 # Every file runs, also after one fails, so that .ci/run can count them all.
 TESTS := tests/count.test tests/template.test tests/report.test tests/study.test \
     tests/char.test tests/figures.test tests/independent.test tests/divider.test \
-    tests/standby.test tests/wake.test tests/row.test
+    tests/standby.test tests/wake.test tests/row.test tests/gradient.test
 
 unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS)
 	@status=0; for file in $(TESTS); do echo "tclsh $$file"; tclsh $$file || status=1; done; exit $$status

@@ -29,7 +29,8 @@ proc runs::check_log {path} {
 }
 
 # wrdata with wr_singlescale and wr_vecnames: a line of names, then the
-# time and every vector on each line
+# scale (time, or the swept source of a DC run) and every vector on each
+# line
 proc runs::read_waves {path columns} {
     variable number
     if {![file isfile $path]} {error "no waves $path"}
@@ -51,14 +52,14 @@ proc runs::read_waves {path columns} {
         foreach field $fields {
             if {![regexp $number $field]} {error "$path: line $line_number: \"$field\" is no number"}
         }
-        set time [lindex $fields 0]
-        if {$last ne "" && $time <= $last} {error "$path: time does not rise at line $line_number"}
-        set last $time
+        set scale [lindex $fields 0]
+        if {$last ne "" && $scale <= $last} {error "$path: [lindex $columns 0] does not rise at line $line_number"}
+        set last $scale
         foreach name $columns field $fields {
             dict lappend waves $name [expr {double($field)}]
         }
     }
-    if {[llength [dict get $waves time]] < 2} {error "$path holds no waves"}
+    if {[llength [dict get $waves [lindex $columns 0]]] < 2} {error "$path holds no waves"}
     return $waves
 }
 

@@ -16,15 +16,18 @@ proc char::net {setup port} {
 }
 
 # MODELS
-proc char::model_lines {corner} {
+# With mismatch, every device draws its own deviation when the deck is
+# read, from the deck's seed; the diodes have no mismatch section.
+proc char::model_lines {corner {mismatch 0}} {
     global env
     variable kit
     if {![info exists env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
     set folder [file join $env(PDK_ROOT) $kit libs.tech ngspice models]
     set process [dict get $corner process]
     set diode [expr {$process in {ss ff} ? $process : "tt"}]
-    set sections [list MOSlv mos_$process MOShv mos_$process RES res_[dict get $corner res] \
-        CAP cap_[dict get $corner cap] HBT hbt_[dict get $corner hbt] DIO dio_$diode]
+    set end [expr {$mismatch ? "_mismatch" : ""}]
+    set sections [list MOSlv mos_$process$end MOShv mos_$process$end RES res_[dict get $corner res]$end \
+        CAP cap_[dict get $corner cap]$end HBT hbt_[dict get $corner hbt]$end DIO dio_$diode]
     set lines {}
     foreach {file section} $sections {
         set path [file join $folder corner$file.lib]

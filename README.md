@@ -25,6 +25,7 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 | `make test` | builds every view under build/, runs `signoff run` on each configuration and prints signoff/pending, then runs the project's own tests on the sign-off run's bench folders |
 | `make edge` | takes the input edge of characterisation again from the extracted cml_buf_x1 and rewrites signoff/edge.toml (committed, so a build does not run it) |
 | `make corners` | runs every bench and spec row at the corners beyond CI (benches/corners.toml, through `signoff run --only spec`) and regenerates doc/corners.md |
+| `make montecarlo` | simulates the random offset of cml_dlatch_r's track pair with the kit's mismatch models at tt, 200 samples in 20 ngspice runs at fixed seeds (study/montecarlo.tcl, about four minutes), and regenerates its table in doc/report.md; CI does not run it |
 
 `make -j` spreads layouts, extractions and characterisation over the cores. Every step writes under build/.
 
