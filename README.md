@@ -31,7 +31,7 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 
 ## Sign-off
 
-The project is signed off with the `signoff` command (version 1.6c on this machine), which the project needs but does not contain. It judges DRC, LVS, extraction, LEF, originality, the Verilog and Liberty models against ngspice, the specification rows of signoff/abba_latch.toml and the rebuilt views. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
+The project is signed off with the `signoff` command (version 1.6c on this machine), which the project needs but does not contain. It judges DRC, LVS, extraction, LEF, originality, the Verilog and Liberty models against ngspice, the specification rows of signoff/abba_latch.toml and the rebuilt views. signoff/matching.toml signs off the study layout cml_dlatch_r_aabb beside cml_dlatch_r (DRC, LVS, extraction) and holds the gradient rows of the matching study. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
 
 The locked part of the specification (kinds, kit, corners and the acceptance rows) is in signoff/abba_latch.limits.toml and signoff/matching.limits.toml. They are copies of the specification's lock and are never edited.
 
