@@ -92,7 +92,7 @@ set tables {
         "Tail current lost by the middle cell"      rail   tail_drop_pct        %   %.2f
         "Current into one strap"                    rail   strap_current_ma     mA  %.2f
     }
-    {Row of 16 cml_dlatch_r_sleep waking together} none {tt ss_temp_-40 ss_temp_125} {
+    {Row of 16 cml_dlatch_r_sleep waking together} none {tt ss_temp_125} {
         "VBN dip at the far end of the row"         row    vbn_dip_mv           mV  %.2f
         "Tail-current fall of the always-on latch at the far end" row neighbour_fall A/A %.3f
         "VSS rise, greatest of any cell"            row    vss_rise_mv          mV  %.2f

@@ -96,7 +96,7 @@ A CML latch in standby holds no state. With its tail cut, both outputs of a slee
 
 ## Row wake-up
 
-A clock path wakes many latches at once, and every tail gate takes its charge from the one VBN line. benches/row.tcl wakes 16 extracted cml_dlatch_r_sleep together beside an always-on cml_dlatch_r on one extracted cml_bias, with the 1 GHz clock running. The rails are resistor segments of one cell width each, doubled for the flipped row that shares them, with straps at most 90 um apart, and the VBN Metal2 line runs from cml_bias to the always-on latch at the far end. The datasheet's row table, from `signoff sim signoff/abba_latch.toml row` on tree 04c8359, gives the figures.
+A clock path wakes many latches at once, and every tail gate takes its charge from the one VBN line. benches/row.tcl wakes 16 extracted cml_dlatch_r_sleep together beside an always-on cml_dlatch_r on one extracted cml_bias, with the 1 GHz clock running. The rails are resistor segments of one cell width each, doubled for the flipped row that shares them, with straps at most 90 um apart, and the VBN Metal2 line runs from cml_bias to the always-on latch at the far end. The figures below are from `signoff sim signoff/abba_latch.toml row` on tree 04c8359, which also ran ss at -40 C. CI runs the row at tt and at ss and 125 C, where it wakes slowest, and `make corners` holds the other corners, ss at -40 C among them.
 
 | Figure | tt | ss, -40 C | ss, 125 C | Row |
 |---|---|---|---|---|
