@@ -84,7 +84,7 @@ proc char::stored {rest least share} {
 # step and a list of {point gap} trials, and says for each whether the
 # cell works. Each step tries the middles, and each point's limit is the
 # working end after the last step. A point whose middles all worked or all
-# failed has its original ends tried in one more run, step "ends": its
+# failed has its original ends tried in one more step, "ends": its
 # limit may lie near an end, but its bracket may as well hold no limit or
 # be the wrong way round.
 proc char::bisect {brackets steps judge} {
@@ -139,8 +139,9 @@ proc char::judged {judge step trials} {
 }
 
 # RACE RUNS
-# One run holds every trial of a bisection step, each a copy of the cell
-# and its fixture with the lightest load on its outputs.
+# Each trial of a bisection step is a run of its own, as each point of a
+# delay table is, a copy of the cell and its fixture with the lightest
+# load on its outputs.
 proc char::race_run {setup arc folder step trials} {
     variable criteria
     variable brackets
@@ -155,11 +156,10 @@ proc char::race_run {setup arc folder step trials} {
     set end [format %.6e [expr {$base + $high * [unit time] + $constraint_settle}]]
     set after [dict get $criteria $kind after]
     lassign [state_pins $setup] true_pin false_pin
+    set name ${kind}_$step
+    set title [expr {$step eq "ends" ? "bracket ends" : "step $step"}]
 
-    set copies {}
-    set control [list "tran 1p $end 0 $longest_step"]
-    set names {}
-    set starts {}
+    set verdicts {}
     set k 0
     foreach trial $trials {
         lassign $trial point gap
@@ -187,44 +187,42 @@ proc char::race_run {setup arc folder step trials} {
             }
         }
         set lines [concat [input_lines $setup $start $events] [load_lines $setup [lightest $loads]]]
-        lappend copies [concat [copy_lines $setup $k $lines] [hold_lines $setup $k $start]]
+        set copy [concat [copy_lines $setup 0 $lines] [hold_lines $setup 0 $start]]
         lassign [expr {$value ? [list $true_pin $false_pin] : [list $false_pin $true_pin]}] high_pin low_pin
-        lappend control "let right_$k = v(x$k.d_[node $high_pin]) - v(x$k.d_[node $low_pin])" \
-            "meas tran rest_$k find right_$k at=0" \
-            "meas tran least_$k min right_$k from=[format %.6e [expr {$close + $after}]] to=$end"
-        lappend names rest_$k least_$k
+        set control [list "tran 1p $end 0 $longest_step" \
+            "let right = v(x0.d_[node $high_pin]) - v(x0.d_[node $low_pin])" \
+            "meas tran rest find right at=0" \
+            "meas tran least min right from=[format %.6e [expr {$close + $after}]] to=$end"]
         set j 0
         foreach output [dict get $setup outputs] {
-            lappend control "meas tran start_${k}_$j find v(x$k.d_[node $output]) at=0"
-            lappend names start_${k}_$j
+            lappend control "meas tran start_$j find v(x0.d_[node $output]) at=0"
             incr j
         }
-        lappend starts $start
-        incr k
-    }
-    set name ${kind}_$step
-    set title [expr {$step eq "ends" ? "bracket ends" : "step $step"}]
-    set text [run_ngspice [file join $folder $name] $name [deck $setup "$kind of $pin, $title" $copies $control]]
-    set values [values $text $names "the log of $name"]
-    return [race_verdicts $setup $values $starts [dict get $criteria $kind share]]
-}
-
-# Each copy must start at the levels of its state; one that doesn't is a
-# broken run, not a failed trial.
-proc char::race_verdicts {setup values starts share} {
-    set verdicts {}
-    set k 0
-    foreach start $starts {
-        set j 0
-        foreach output [dict get $setup outputs] {
-            set level [function_value [dict get $setup functions $output] $start]
-            check_level $output [dict get $values start_${k}_$j] $level [dict get $setup bounds $output] "at the start of copy $k"
-            incr j
-        }
-        lappend verdicts [stored [dict get $values rest_$k] [dict get $values least_$k] $share]
+        set run "$name point $k"
+        set deck [deck $setup "$kind of $pin, $title, point $k" [list $copy] $control]
+        set text [run_ngspice [file join $folder $name point_$k] $name $deck]
+        lappend verdicts [race_verdict $setup $text $run $start [dict get $criteria $kind share]]
         incr k
     }
     return $verdicts
+}
+
+# A run must start at the levels of its state; one that doesn't is broken,
+# not a failed trial.
+proc char::race_verdict {setup text run start share} {
+    set outputs [dict get $setup outputs]
+    set names {rest least}
+    for {set j 0} {$j < [llength $outputs]} {incr j} {
+        lappend names start_$j
+    }
+    set values [values $text $names "the log of $run"]
+    set j 0
+    foreach output $outputs {
+        set level [function_value [dict get $setup functions $output] $start]
+        check_level $output [dict get $values start_$j] $level [dict get $setup bounds $output] "at the start of $run"
+        incr j
+    }
+    return [stored [dict get $values rest] [dict get $values least] $share]
 }
 
 # TABLES

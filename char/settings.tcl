@@ -16,10 +16,10 @@ namespace eval char {
 
     # TRANSIENT RUNS
     # The sign-off command lets ngspice take steps of about 100 ps; its
-    # figures then scatter by about 1 ps around the converged ones. A
-    # longest step of 10 ps gave the delays and slews of a 2 ps step within
-    # 0.1 ps (CLK to Q falling of cml_dlatch_r at tt, three table points) in
-    # 0.6 of the time.
+    # figures then scatter by about 1 ps around the converged ones. With one
+    # point to a run, a longest step of 10 ps gave delays within 0.26 ps and
+    # slews within 0.61 ps of a 1 ps step (the four cml_dlatch_p points at ss
+    # that moved most); 5 ps halves that for 13% more time.
     variable options "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
     variable longest_step 10e-12
     variable lead 0.05e-9

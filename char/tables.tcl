@@ -291,11 +291,14 @@ proc char::edge_figures {values tag pin output_edge bounds} {
 }
 
 # DELAY AND SLEW TABLES
-# One run holds the whole table, a copy of the cell and its fixture for
-# each point. Loads sit on every output, and a pin's partner in legal moves
-# the other way. Arcs whose related pin makes the same edge from the same
-# state share the run, since their copies are the same; each output has
-# its own measures.
+# Each point of a table is a run of its own, a copy of the cell and its
+# fixture, since in a deck of several copies the PWL breakpoints of each
+# force time steps on all: on cml_dlatch_r at tt a delay run of 9 copies
+# took 28.0 s against 2.1 s for one alone, and a setup step of 8 copies
+# 22.6 s against 1.85 s. Loads sit on every output, and a pin's partner
+# in legal moves the other way. Arcs whose related pin makes the same edge
+# from the same state share the runs, since their copies are the same;
+# each output has its own measures.
 proc char::settle_time {setup} {
     variable settle
     variable settle_by_cell
@@ -332,70 +335,59 @@ proc char::delay_tables {setup arcs folder} {
         lassign $stimulus related edge state
         set level [input_threshold $setup $related]
         set outputs [lmap arc_edge $arc_edges {list [lindex $arc_edge 0 2] [lindex $arc_edge 1]}]
+        set name [join [concat $related $edge {*}$outputs] _]
+        set title "$related $edge to [join [lmap output $outputs {join $output " "}] { and }]"
 
-        # one copy per point
-        set copies {}
-        set control [list "tran 1p [format %.6e $end] 0 $longest_step"]
+        # one run per point, rows by slew, columns by load
+        set rows {}
         set k 0
         foreach slew $slews {
+            set row {}
             foreach load $loads {
                 set lines [concat [input_lines $setup $state [edge_events $setup $related $slew $middle]] [load_lines $setup $load]]
-                lappend copies [concat [copy_lines $setup $k $lines] [hold_lines $setup $k $state]]
+                set copy [concat [copy_lines $setup 0 $lines] [hold_lines $setup 0 $state]]
+                set control [list "tran 1p [format %.6e $end] 0 $longest_step"]
                 set j 0
                 foreach output $outputs {
                     lassign $output pin output_edge
-                    lappend control {*}[edge_measures $k ${k}_$j [net $setup $related] $edge $level [net $setup $pin] $output_edge $end]
+                    lappend control {*}[edge_measures 0 $j [net $setup $related] $edge $level [net $setup $pin] $output_edge $end]
                     incr j
                 }
+                set run "$name point $k"
+                set deck [deck $setup "$title, point $k, $slew ns, $load pF" [list $copy] $control]
+                lappend row [point_figures $setup [run_ngspice [file join $folder $name point_$k] $name $deck] $run $outputs]
                 incr k
             }
+            lappend rows $row
         }
-        set name [join [concat $related $edge {*}$outputs] _]
-        set title "$related $edge to [join [lmap output $outputs {join $output " "}] { and }]"
-        set text [run_ngspice [file join $folder $name] $name [deck $setup $title $copies $control]]
-        foreach arc_edge $arc_edges found [output_tables $setup $text $name $outputs] {
-            dict set tables $arc_edge $found
+
+        # tables of each output
+        set j 0
+        foreach arc_edge $arc_edges {
+            set delays [lmap row $rows {lmap figures $row {expr {[lindex $figures $j 0] / [unit time]}}}]
+            set transitions [lmap row $rows {lmap figures $row {expr {[lindex $figures $j 1] / [unit time]}}}]
+            dict set tables $arc_edge [dict create delay $delays slew $transitions]
+            incr j
         }
     }
     return $tables
 }
 
-# checked tables of each output of a run, {pin output_edge}
-proc char::output_tables {setup text name outputs} {
-    variable slews
-    variable loads
+# checked {delay slew} of each output of one point's run, {pin output_edge}
+proc char::point_figures {setup text run outputs} {
     set names {}
-    for {set k 0} {$k < [llength $slews] * [llength $loads]} {incr k} {
-        for {set j 0} {$j < [llength $outputs]} {incr j} {
-            lappend names {*}[edge_names ${k}_$j]
-        }
+    for {set j 0} {$j < [llength $outputs]} {incr j} {
+        lappend names {*}[edge_names $j]
     }
-    set values [values $text $names "the log of $name"]
-
-    # rows by slew, columns by load
-    set tables {}
+    set values [values $text $names "the log of $run"]
+    set figures {}
     set j 0
     foreach output $outputs {
         lassign $output pin output_edge
-        set delays {}
-        set transitions {}
-        set k 0
-        foreach slew $slews {
-            set delay_row {}
-            set slew_row {}
-            foreach load $loads {
-                lassign [edge_figures $values ${k}_$j $pin $output_edge [dict get $setup bounds $pin]] delay transition
-                lappend delay_row [expr {$delay / [unit time]}]
-                lappend slew_row [expr {$transition / [unit time]}]
-                incr k
-            }
-            lappend delays $delay_row
-            lappend transitions $slew_row
-        }
-        lappend tables [dict create delay $delays slew $transitions]
+        lappend figures [edge_figures $values $j $pin $output_edge [dict get $setup bounds $pin]]
         incr j
     }
-    return $tables
+    return $figures
 }
 
 # SIGNAL PIN CAPACITANCE

@@ -18,12 +18,9 @@ proc case {name} {
     return [file join $::cases $name]
 }
 
+# one point's run, measured at two outputs
 proc delay_names {} {
-    set names {}
-    for {set k 0} {$k < 9} {incr k} {
-        lappend names {*}[char::edge_names $k]
-    }
-    return $names
+    return [concat [char::edge_names 0] [char::edge_names 1]]
 }
 
 # case log read as a run's
@@ -69,18 +66,10 @@ proc edge_values {args} {
 
 set bounds {0.9 1.15}
 
-# race run of four copies: two pulses storing 0, then two storing 1
+# run of one pulse that stores 0 in a latch that holds 1
 proc read_race {name} {
     set text [char::read_log [case $name] [file join $::work none.err]]
-    set names {}
-    for {set k 0} {$k < 4} {incr k} {
-        lappend names rest_$k least_$k start_${k}_0 start_${k}_1
-    }
-    set starts {}
-    foreach value {0 0 1 1} {
-        lappend starts [dict create D $value D_b [expr {1 - $value}] CLK 0 CLK_b 1 IQ [expr {1 - $value}] IQN $value]
-    }
-    char::race_verdicts $::latch [char::values $text $names $name] $starts 0.0
+    char::race_verdict $::latch $text $name {D 0 D_b 1 CLK 0 CLK_b 1 IQ 1 IQN 0} 0.0
 }
 
 # A judge whose cell works from each point's limit on; it counts its runs
@@ -100,18 +89,55 @@ set buffer [char::setup [char::read_config $config_path] cml_buf_x1 tt]
 # run of A rising, measured at Y rising and Y_b falling
 proc read_outputs {name} {
     set text [char::read_log [case $name] [file join $::work none.err]]
-    return [char::output_tables $::buffer $text $name {{Y rise} {Y_b fall}}]
+    return [char::point_figures $::buffer $text $name {{Y rise} {Y_b fall}}]
 }
+
+# FAKE NGSPICE
+# It prints the case log served for its point, found by the names of the
+# run's folder and the point's, and nothing for a point without one.
+set served [file join $work served]
+set fake [file join $work fake]
+write_text [file join $fake ngspice] [string map [list SERVED $served] {#!/bin/sh
+log="SERVED/$(basename "$(dirname "$PWD")")/$(basename "$PWD").log"
+if [ -f "$log" ]; then cat "$log"; fi
+}]
+file attributes [file join $fake ngspice] -permissions 0755
+
+# case logs of a run's points, {point_k case ...}; the other points get
+# other, and a case of "" serves nothing
+proc serve {run count other points} {
+    file delete -force [file join $::served $run]
+    file mkdir [file join $::served $run]
+    for {set k 0} {$k < $count} {incr k} {
+        set name [expr {[dict exists $points point_$k] ? [dict get $points point_$k] : $other}]
+        if {$name ne ""} {file copy [case $name] [file join $::served $run point_$k.log]}
+    }
+}
+
+# script run with the fake first on PATH
+proc with_fake {script} {
+    set path $::env(PATH)
+    set ::env(PATH) "$::fake:$path"
+    catch {uplevel 1 $script} result options
+    set ::env(PATH) $path
+    return -options $options $result
+}
+
+# edge arcs of the buffer
+set buffer_arcs [lmap arc [dict get $buffer arcs] {
+    if {[lindex $arc 0] ni {combinational rising_edge falling_edge}} continue
+    set arc
+}]
 
 # NGSPICE OUTPUT
 test char-settle-cell {a cell with its own settling time gets it, others the default} -body {
     list [expr {[char::settle_time {cell cml_dlatch_p}] * 1e9}] [expr {[char::settle_time {cell cml_dlatch_r}] * 1e9}]
 } -result {3.0 2.0}
 
-test char-log-good {a whole log gives every figure of its nine copies} -body {
+test char-log-good {a whole log gives every figure of its two outputs} -body {
     set values [read_run delay.out]
-    list [dict size $values] [dict get $values delay_first_0] [dict get $values end_8]
-} -result {63 2.827028e-11 1.199111}
+    list [dict size $values] [dict get $values delay_first_0] [dict get $values end_1]
+} -result {14 6.140207e-11 0.8487979}
 
 test char-log-missing {a run that left no log fails} -body {
     read_run delay_absent.out
@@ -127,37 +153,53 @@ test char-log-truncated {a log that stops halfway fails} -body {
 
 test char-log-garbled {a garbled value fails} -body {
     read_run delay_garbled.out
-} -returnCodes error -result {delay_garbled.out: slew_first_4 is "1.01x69e-10", no number}
+} -returnCodes error -result {delay_garbled.out: slew_first_1 is "1.21x854e-10", no number}
 
 test char-log-nan {a value of nan fails} -body {
     read_run delay_nan.out
-} -returnCodes error -result {delay_nan.out: delay_first_7 is "nan", no number}
+} -returnCodes error -result {delay_nan.out: delay_first_1 is "nan", no number}
 
 test char-log-measure-missing {a log that lacks one measurement fails} -body {
     read_run delay_missing.out
-} -returnCodes error -result {delay_missing.out has no value of slew_last_4}
+} -returnCodes error -result {delay_missing.out has no value of slew_last_1}
 
 test char-log-measure-failed {a measurement that ngspice could not make fails} -body {
     read_run delay_failed.out delay_failed.err
-} -returnCodes error -match glob -result {ngspice failed: meas tran slew_last_4 * failed!*}
+} -returnCodes error -match glob -result {ngspice failed: meas tran slew_last_1 * failed!*}
 
 test char-log-twice {a measurement given twice fails} -body {
     read_run delay_twice.out
-} -returnCodes error -result {delay_twice.out gives delay_first_2 twice}
+} -returnCodes error -result {delay_twice.out gives delay_first_1 twice}
 
 test char-log-error {an error on stderr fails a whole log} -body {
     read_run delay.out delay_error.err
 } -returnCodes error -match glob -result {ngspice failed: Error: unknown subckt*}
 
-test char-log-outputs {a run measured at two outputs gives the tables of each} -body {
-    lmap tables [read_outputs delay_both.out] {
-        lmap name {delay slew} {format %.8f [lindex [dict get $tables $name] 2 2]}
-    }
-} -result {{0.06138732 0.14571310} {0.07668328 0.12173390}}
+test char-log-outputs {a point's run measured at two outputs gives the delay and slew of each} -body {
+    read_outputs delay.out
+} -result {{6.140207e-11 1.4575e-10} {7.673753e-11 1.217854e-10}}
 
-test char-log-outputs-missing {a run that lacks the measures of one of its outputs fails} -body {
+test char-log-outputs-missing {a point's run that lacks the measures of one of its outputs fails} -body {
     read_outputs delay_one_output.out
-} -returnCodes error -result {the log of delay_one_output.out has no value of start_0_1}
+} -returnCodes error -result {the log of delay_one_output.out has no value of start_1}
+
+test char-delay-points {two points with unequal figures, served in either order, land on their own entries of the table} -body {
+    set rows {}
+    foreach order {{delay_fast.out delay.out} {delay.out delay_fast.out}} {
+        serve A_fall_Y_fall_Y_b_rise 9 delay_fall.out {}
+        serve A_rise_Y_rise_Y_b_fall 9 delay.out [list point_1 [lindex $order 0] point_5 [lindex $order 1]]
+        set tables [with_fake {char::delay_tables $buffer $buffer_arcs [file join $work delay_points]}]
+        set table [dict get $tables [list [lindex $buffer_arcs 0] rise] delay]
+        lappend rows [lmap row $table {lmap value $row {format %.5f $value}}]
+    }
+    set rows
+} -result {{{0.06140 0.01988 0.06140} {0.06140 0.06140 0.06140} {0.06140 0.06140 0.06140}} {{0.06140 0.06140 0.06140} {0.06140 0.06140 0.01988} {0.06140 0.06140 0.06140}}}
+
+test char-delay-point-missing {a table one of whose points left no log fails} -body {
+    serve A_fall_Y_fall_Y_b_rise 9 delay_fall.out {}
+    serve A_rise_Y_rise_Y_b_fall 9 delay.out {point_4 {}}
+    with_fake {char::delay_tables $buffer $buffer_arcs [file join $work delay_point_missing]}
+} -returnCodes error -match glob -result {ngspice stopped before the end of its run; see */A_rise_Y_rise_Y_b_fall/point_4/A_rise_Y_rise_Y_b_fall.log}
 
 test char-values-huge {a value just past 1e100 is taken for garbage} -body {
     char::values "power_0 = 1.01e100\n" power_0 text
@@ -180,9 +222,9 @@ test char-run-no-ngspice {a machine without ngspice fails the run} -setup {
     set env(PATH) $path
 } -returnCodes error -match glob -result {ngspice did not run: *}
 
-test char-race-log-good {a race run gives a verdict for each of its copies} -body {
-    read_race race.out
-} -result {0 0 0 0}
+test char-race-log-good {a race run gives its verdict, and one that kept its value works} -body {
+    list [read_race race.out] [read_race race_stored.out]
+} -result {0 1}
 
 test char-race-log-missing {a race run that left no log fails} -body {
     read_race race_absent.out
@@ -190,15 +232,28 @@ test char-race-log-missing {a race run that left no log fails} -body {
 
 test char-race-log-garbled {a garbled value of a race run fails} -body {
     read_race race_garbled.out
-} -returnCodes error -result {race_garbled.out: least_2 is "-3.43x8643e-01", no number}
+} -returnCodes error -result {the log of race_garbled.out: least is "-3.43x657e-01", no number}
 
 test char-race-log-measure-missing {a race run that lacks one measurement fails} -body {
     read_race race_missing.out
-} -returnCodes error -result {race_missing.out has no value of least_3}
+} -returnCodes error -result {the log of race_missing.out has no value of least}
 
-test char-race-log-start {a copy that did not start at the levels of its state fails the run} -body {
+test char-race-log-start {a run that did not start at the levels of its state fails} -body {
     read_race race_start.out
-} -returnCodes error -result {Q is 1.0200 V at the start of copy 1, below its lowest 1 (1.1500 V)}
+} -returnCodes error -result {Q is 1.0200 V at the start of race_start.out, below its lowest 1 (1.1500 V)}
+
+test char-race-step-order {two trials of a step with unequal verdicts, served in either order, give each its own} -body {
+    set trials {{{0 0.02} 1.0e-10} {{0 0.12} 1.0e-10}}
+    lmap order {{race_stored.out race.out} {race.out race_stored.out}} {
+        serve pulse_2 2 "" [list point_0 [lindex $order 0] point_1 [lindex $order 1]]
+        with_fake {char::race_run $latch {min_pulse_width CLK CLK} [file join $work race_order] 2 $trials}
+    }
+} -result {{1 0} {0 1}}
+
+test char-race-step-missing {a step one of whose points left no log fails} -body {
+    serve pulse_2 2 race.out {point_1 {}}
+    with_fake {char::race_run $latch {min_pulse_width CLK CLK} [file join $work race_missing] 2 {{{0 0.02} 1.0e-10} {{0 0.12} 1.0e-10}}}
+} -returnCodes error -match glob -result {ngspice stopped before the end of its run; see */race_missing/pulse_2/point_1/pulse_2.log}
 
 test char-run-bad-deck {a deck that ngspice rejects fails the run} -body {
     char::run_ngspice [file join $work bad_deck] bad_deck \

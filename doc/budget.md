@@ -49,3 +49,19 @@ Two changes make the characterisation cheaper without changing a figure. The arc
 | cml_dlatch_p at ss | 29 runs, 1,016.4 s | 25 runs, 630.2 s |
 
 These are `tclsh char/characterise.tcl` runs of commit 17d23d3 and of the changed tree on 2026-12-20, each job on 2 cores of its own (`taskset -c 2,3` or `4,5`) beside other jobs on the machine. Each pair gave the same .lib, and every measure of the shared runs equals that of the separate runs to the last digit printed. The first bisection step now holds 8 copies instead of 24, so its shared time step differs and its race measures moved by up to 1.5 mV. No verdict changed, but one came close: a hold trial of cml_dlatch_p at ss lay 0.33 mV inside its criterion and moved by 0.06 mV. A trial that near its criterion can turn over when the copies of its run change, and its limit then moves by one step.
+
+## One run per point
+
+Each point of a delay table and each trial of a bisection step is now a run of its own, with one copy of the cell. In a deck of several copies the PWL breakpoints of each copy force time steps on all of them: a setup step of 8 copies took 22.6 s against 1.85 s for its first copy alone, and a delay run of 9 copies 28.0 s against 2.1 s. The runs go up about sixfold and the time of a latch goes down by about a third.
+
+| Cell and corner | Shared decks | One run per point |
+|---|---|---|
+| cml_buf_x1 at tt | 5 runs, 51.6 s | 21 runs, 40.1 s |
+| cml_dlatch_r at tt | 25 runs, 432.2 s | 159 runs, 294.9 s |
+| cml_dlatch_p at ss | 25 runs, 635.8 s | 159 runs, 403.5 s |
+
+These are `tclsh char/characterise.tcl` runs of commit 9e23de1 and of the changed tree on 2026-12-20, each pair at the same time on cores of its own (`taskset -c 4,5` and `6,7`) beside other jobs on the machine. A second run of the changed tree for cml_dlatch_p at ss took 419.5 s and gave the same .lib.
+
+The setup, hold and pulse width tables of cml_dlatch_r are unchanged. For cml_dlatch_p one setup entry (D falling, D slew 0.02 ns, CLK slew 0.12 ns) moved from 0.0425 to 0.0400 ns, one final bisection step: its trial at 0.040 ns lies on its criterion within the numerical scatter (least -1.28 mV in the shared deck, +1.50 mV alone, -1.73 mV and +0.66 mV alone with longest steps of 1 ps and 2 ps).
+
+The delays moved by up to 0.07 ps for cml_dlatch_r and 0.26 ps for cml_dlatch_p, the slews by up to 0.27 ps and 0.55 ps. The shared decks were the more accurate ones, since the other copies' breakpoints made their steps shorter. Against the same decks with a longest step of 1 ps, at the four points of cml_dlatch_p at ss that moved most, the shared decks were within 0.08 ps, one copy with the longest step of 10 ps within 0.26 ps (delays) and 0.61 ps (slews), and one copy with 5 ps within 0.13 ps. A characterisation of cml_dlatch_p at ss with 5 ps took 474.3 s beside 419.5 s for 10 ps, and its delays lay within 0.11 ps of the shared decks'.
