@@ -348,16 +348,16 @@ proc centroid::check {ext} {
 
 proc centroid::main {arguments} {
     if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh study/centroid.tcl LAYOUT CELL  (LAYOUT a .gds, a .mag or Magic's .ext)"
+        puts stderr "usage: tclsh study/centroid.tcl LAYOUT CELL  (LAYOUT a .gds or a .mag, or a listing of Magic's device lines)"
         exit 2
     }
     lassign $arguments layout cell
     puts "centroid: $cell from $layout"
     try {
-        if {[file extension $layout] eq ".ext"} {
-            set ext $layout
-        } else {
+        if {[file extension $layout] in {.gds .mag}} {
             set ext [extract $layout $cell [file join build centroid $cell]]
+        } else {
+            set ext $layout
         }
         lassign [check $ext] lines problems
     } trap {CENTROID FAIL} message {

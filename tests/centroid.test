@@ -36,7 +36,7 @@ proc run_check {args} {
 }
 
 proc check_case {name} {
-    run_check [file join $::cases $name.ext] $name
+    run_check [file join $::cases $name.devices] $name
 }
 
 # status, then 1 for each pattern that some line matches
@@ -134,19 +134,19 @@ test centroid-no-mirror {a layout without mirror units fails} -body {
 
 # INPUTS
 test centroid-garbled {a device line with a garbled coordinate fails} -body {
-    verdict [check_case garbled] {"centroid: FAIL: *garbled.ext:33: cannot read the device line"}
+    verdict [check_case garbled] {"centroid: FAIL: *garbled.devices:25: cannot read the device line"}
 } -result {1 1}
 
 test centroid-truncated {a device line cut short fails} -body {
-    verdict [check_case truncated] {"centroid: FAIL: *truncated.ext:33: cannot read the device line"}
+    verdict [check_case truncated] {"centroid: FAIL: *truncated.devices:25: cannot read the device line"}
 } -result {1 1}
 
 test centroid-no-scale {a file without a scale line fails} -body {
-    verdict [check_case no_scale] {"centroid: FAIL: *no_scale.ext:7: a device line before the scale line"}
+    verdict [check_case no_scale] {"centroid: FAIL: *no_scale.devices:1: a device line before the scale line"}
 } -result {1 1}
 
-test centroid-missing-ext {a missing .ext file fails} -body {
-    verdict [run_check [file join $cases absent.ext] absent] {"centroid: FAIL: *absent.ext: no such file"}
+test centroid-missing-listing {a missing device listing fails} -body {
+    verdict [run_check [file join $cases absent.devices] absent] {"centroid: FAIL: *absent.devices: no such file"}
 } -result {1 1}
 
 test centroid-missing-gds {a missing GDS file fails before Magic starts} -body {
@@ -154,7 +154,7 @@ test centroid-missing-gds {a missing GDS file fails before Magic starts} -body {
 } -result {1 1}
 
 test centroid-usage {a call without the cell is refused} -body {
-    verdict [run_check [file join $cases abba.ext]] {"usage: *"}
+    verdict [run_check [file join $cases abba.devices]] {"usage: *"}
 } -result {2 1}
 
 # BUILT LAYOUTS

@@ -13,7 +13,7 @@ cd $root
 # The made-up strips have fingers 1 um apart and units 2 um apart, so the
 # units of a four-unit strip stand at -3, -1, 1 and 3 um.
 proc layout {name} {
-    return [gradient::units [gradient::read_fingers [file join $::cases $name.ext] {D D_b}] {D D_b}]
+    return [gradient::units [gradient::read_fingers [file join $::cases $name.devices] {D D_b}] {D D_b}]
 }
 
 proc places {units} {
@@ -72,24 +72,24 @@ test layout-split {a unit whose fingers are on both gates fails} -body {
 } -returnCodes error -result {fingers at 5.000, 6.000 um share a unit but sit on D and D_b}
 
 test layout-none {an extraction without the pair fails} -body {
-    gradient::units [gradient::read_fingers [file join $cases abba.ext] {A A_b}] {A A_b}
+    gradient::units [gradient::read_fingers [file join $cases abba.devices] {A A_b}] {A A_b}
 } -returnCodes error -result {the pair has 0 units on A and 0 units on A_b}
 
 test layout-missing-file {a missing extraction fails} -body {
-    gradient::read_fingers [file join $cases nothing.ext] {D D_b}
-} -returnCodes error -match glob -result {no extraction */nothing.ext}
+    gradient::read_fingers [file join $cases nothing.devices] {D D_b}
+} -returnCodes error -match glob -result {no extraction */nothing.devices}
 
 test layout-garbled {a device line with an open quote fails} -body {
-    gradient::read_fingers [file join $cases garbled.ext] {D D_b}
-} -returnCodes error -match glob -result {*garbled.ext: line 10: "device msubckt * "D_b 52 0 *" is no device line}
+    gradient::read_fingers [file join $cases garbled.devices] {D D_b}
+} -returnCodes error -match glob -result {*garbled.devices: line 10: "device msubckt * "D_b 52 0 *" is no device line}
 
 test layout-garbled-position {a device line whose position is no number fails} -body {
-    gradient::read_fingers [file join $cases garbled_position.ext] {D D_b}
-} -returnCodes error -match glob -result {*garbled_position.ext: line 9: * has no position}
+    gradient::read_fingers [file join $cases garbled_position.devices] {D D_b}
+} -returnCodes error -match glob -result {*garbled_position.devices: line 9: * has no position}
 
 test layout-no-scale {an extraction without its scale fails} -body {
-    gradient::read_fingers [file join $cases no_scale.ext] {D D_b}
-} -returnCodes error -match glob -result {*no_scale.ext has no scale line}
+    gradient::read_fingers [file join $cases no_scale.devices] {D D_b}
+} -returnCodes error -match glob -result {*no_scale.devices has no scale line}
 
 # EQ. 15.1
 # g is 0.5 mV/um and h 0.25 mV/um^2 on a pitch p of 2 um, so that gp and
