@@ -20,6 +20,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
+reversed = $(if $(1),$(call reversed,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 BENCHES := bias buffer latch latch_p latch_r_sleep latch_p_sleep rail divider standby wake wake_p row
 
 # study layouts, signed off by the matching configuration only
@@ -32,7 +33,11 @@ STUDY_VIEWS := $(STUDY_CELLS:%=build/netlist/%.spice) $(STUDY_CELLS:%=build/gds/
 # BUILD AND INSTALL
 all: views install report
 
-views: $(NETLISTS) $(GDS) $(BUILT_LEF) $(EXTRACTED) $(BUILT_LIB) $(STUDY_VIEWS)
+# The longest characterisations come first, so that make -j does not end
+# on one of them alone.
+CHAR_FIRST := $(foreach cell,$(call reversed,$(TIMED_CELLS)),$(CORNERS:%=build/char/$(cell)/%/$(cell).lib))
+
+views: $(NETLISTS) $(GDS) $(BUILT_LEF) $(EXTRACTED) $(CHAR_FIRST) $(BUILT_LIB) $(STUDY_VIEWS)
 
 # Copies only what changed, so an unchanged LEF does not make the
 # characterisation that reads it stale.
