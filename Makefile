@@ -59,6 +59,13 @@ build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef || { tail -20 build/log/$*.magic.log; exit 1; }
 	$(PYTHON) layout/lib/extblock.py build/gds/$*.gds
 
+# A study layout has no LEF.
+$(STUDY_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
+	@mkdir -p build/gds build/log
+	BUILD=build $(MAGIC) $< > build/log/$*.magic.log 2>&1
+	@test -s $@ || { tail -20 build/log/$*.magic.log; exit 1; }
+	$(PYTHON) layout/lib/extblock.py $@
+
 # EXTRACTION
 # The command prints its reason, such as a device that does not match, on
 # its own output; a failed extraction shows it.

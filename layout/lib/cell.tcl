@@ -54,7 +54,8 @@ proc cell::signal_pin {pinname column y0 y1 {class input}} {
 }
 
 # FINISH
-proc cell::finish {outdir} {
+# A study layout gets no LEF, so that it is not taken for a library cell.
+proc cell::finish {outdir {abstract 1}} {
     variable name
     variable width
     select top cell
@@ -63,7 +64,7 @@ proc cell::finish {outdir} {
     property LEFsymmetry "X Y"
     file mkdir [file join $outdir gds] [file join $outdir lef]
     gds write [file join $outdir gds $name.gds]
-    lef write [file join $outdir lef $name.lef] -hide
+    if {$abstract} {lef write [file join $outdir lef $name.lef] -hide}
 }
 
 proc cell::column_x {column} {

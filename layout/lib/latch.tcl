@@ -76,5 +76,6 @@ if {$sleeps} {
 set needed [expr {int(ceil(($right + 0.31) / $template::xgrid))}]
 if {$needed > $columns} {error "$cell needs $needed columns, has $columns"}
 
-cell::finish $outdir
+if {![info exists abstract]} {set abstract 1}
+cell::finish $outdir $abstract
 quit -noprompt
