@@ -65,3 +65,20 @@ These are `tclsh char/characterise.tcl` runs of commit 9e23de1 and of the change
 The setup, hold and pulse width tables of cml_dlatch_r are unchanged. For cml_dlatch_p one setup entry (D falling, D slew 0.02 ns, CLK slew 0.12 ns) moved from 0.0425 to 0.0400 ns, one final bisection step: its trial at 0.040 ns lies on its criterion within the numerical scatter (least -1.28 mV in the shared deck, +1.50 mV alone, -1.73 mV and +0.66 mV alone with longest steps of 1 ps and 2 ps).
 
 The delays moved by up to 0.07 ps for cml_dlatch_r and 0.26 ps for cml_dlatch_p, the slews by up to 0.27 ps and 0.55 ps. The shared decks were the more accurate ones, since the other copies' breakpoints made their steps shorter. Against the same decks with a longest step of 1 ps, at the four points of cml_dlatch_p at ss that moved most, the shared decks were within 0.08 ps, one copy with the longest step of 10 ps within 0.26 ps (delays) and 0.61 ps (slews), and one copy with 5 ps within 0.13 ps. A characterisation of cml_dlatch_p at ss with 5 ps took 474.3 s beside 419.5 s for 10 ps, and its delays lay within 0.11 ps of the shared decks'.
+
+## Six cells and the matching configuration
+
+With cml_dlatch_p_sleep, the row bench, the wake-up bench of cml_dlatch_p_sleep and the matching configuration, `.ci/run` on a fresh clone of commit 1cd4b80 (`taskset -c 0,1`, empty HOME, 2026-12-20) took 3,243 s (54 min 3 s) on 2 cores and counted 483 passed, 0 failed. It failed only the rebuilt check, because the study layout's LEF lay in build/lef; commit 3535232 writes none. The characterisation took 27 minutes (one run per point), `signoff run` of the library 19 minutes (arcs 979 s and spec 1,104 s side by side, logic 130 s), the matching configuration under a minute and the own tests 7 minutes.
+
+| Cell | tt | ss |
+|---|---|---|
+| cml_buf_x1 | 34 s | 27 s |
+| cml_dlatch_r | 312 s | 316 s |
+| cml_dlatch_p | 375 s | 376 s |
+| cml_dlatch_r_sleep | 329 s | 338 s |
+| cml_dlatch_p_sleep | 405 s | 421 s |
+
+The last of these jobs ran alone on one core for about five minutes, so the Makefile now starts the longest characterisations first. In the spec check the row bench is the largest part (about 230 s at tt and 390 s at ss and 125 C), and it runs at ss only at 125 C in CI.
+
+With the longest characterisations first and no LEF for the study layout, `.ci/run` on a fresh clone of commit 3535232 (`taskset -c 2,3`, empty HOME, 2026-12-20) passed in 3,141 s (52 min 21 s) on 2 cores with 483 passed, 0 failed. Another CI run of the previous commit shared the machine for its first 16 minutes. The characterisation ended after 25 minutes, `signoff run` of the library reported arcs in 756 s and spec in 1,145 s, and the own tests took about 7 minutes.
+
