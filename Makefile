@@ -9,7 +9,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 LIBRARY := signoff/abba_latch.toml
 MATCHING := signoff/matching.toml
-CONFIGS := $(LIBRARY) $(MATCHING)
+BLOCK := signoff/block.toml
+CONFIGS := $(LIBRARY) $(MATCHING) $(BLOCK)
 CELLS := cml_bias cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep cml_dlatch_p_sleep
 TIMED_CELLS := cml_buf_x1 cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep cml_dlatch_p_sleep
 CORNERS := tt ss
@@ -37,7 +38,10 @@ all: views install report
 # on one of them alone.
 CHAR_FIRST := $(foreach cell,$(call reversed,$(TIMED_CELLS)),$(CORNERS:%=build/char/$(cell)/%/$(cell).lib))
 
-views: $(NETLISTS) $(GDS) $(BUILT_LEF) $(EXTRACTED) $(CHAR_FIRST) $(BUILT_LIB) $(STUDY_VIEWS)
+# abutment array, signed off by the block configuration
+ROW_VIEWS := build/gds/cml_row.gds build/netlist/cml_row.spice
+
+views: $(NETLISTS) $(GDS) $(BUILT_LEF) $(EXTRACTED) $(CHAR_FIRST) $(BUILT_LIB) $(STUDY_VIEWS) $(ROW_VIEWS)
 
 # Copies only what changed, so an unchanged LEF does not make the
 # characterisation that reads it stale.
@@ -53,8 +57,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
 
 # LAYOUTS
+# Magic ends with status 0 after an error in the script, so the old views
+# are removed first and a failed script leaves none.
 build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
 	@mkdir -p build/gds build/lef build/log
+	@rm -f build/gds/$*.gds build/lef/$*.lef
 	BUILD=build $(MAGIC) $< > build/log/$*.magic.log 2>&1
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef || { tail -20 build/log/$*.magic.log; exit 1; }
 	$(PYTHON) layout/lib/extblock.py build/gds/$*.gds
@@ -62,9 +69,29 @@ build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
 # A study layout has no LEF.
 $(STUDY_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
 	@mkdir -p build/gds build/log
+	@rm -f $@
 	BUILD=build $(MAGIC) $< > build/log/$*.magic.log 2>&1
 	@test -s $@ || { tail -20 build/log/$*.magic.log; exit 1; }
 	$(PYTHON) layout/lib/extblock.py $@
+
+# ABUTMENT ARRAY
+# layout/cml_row.py writes the array and its schematic from the library's
+# cell list, so a cell that joins the library joins the array.
+build/gds/cml_row.gds build/xschem/cml_row.sch &: layout/cml_row.py $(LIBRARY) $(GDS) $(CELLS:%=xschem/%.sym)
+	@mkdir -p build/gds build/xschem build/log
+	@rm -f build/gds/cml_row.gds build/xschem/cml_row.sch
+	$(PYTHON) layout/cml_row.py $(LIBRARY) build/gds build/xschem > build/log/cml_row.txt 2>&1 || { cat build/log/cml_row.txt; exit 1; }
+
+# xschem ends with status 10 on a schematic that places subcircuit symbols,
+# so the netlist is judged instead: one instance for each line of the
+# array's plan, and no symbol missing.
+build/netlist/cml_row.spice: build/xschem/cml_row.sch $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
+	-$(XSCHEM) -o build/netlist $< > build/netlist/cml_row.log 2>&1
+	@test -s $@ && ! grep -q 'IS MISSING' $@ && \
+	    test "$$(grep -c '^x' $@)" -eq "$$(wc -l < build/xschem/cml_row.plan)" || \
+	    { cat build/netlist/cml_row.log; rm -f $@; echo "cml_row: the netlist does not hold the array's instances"; exit 1; }
 
 # EXTRACTION
 # The command prints its reason, such as a device that does not match, on
@@ -195,9 +222,10 @@ checks:
 # Every file runs, also after one fails, so that .ci/run can count them all.
 TESTS := tests/count.test tests/template.test tests/report.test tests/study.test \
     tests/char.test tests/figures.test tests/independent.test tests/divider.test \
-    tests/standby.test tests/wake.test tests/row.test tests/centroid.test tests/gradient.test
+    tests/standby.test tests/wake.test tests/row.test tests/centroid.test tests/gradient.test \
+    tests/abutment.test
 
-unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS) $(STUDY_CELLS:%=build/gds/%.gds)
+unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS) $(STUDY_CELLS:%=build/gds/%.gds) build/gds/cml_row.gds
 	@status=0; for file in $(TESTS); do echo "tclsh $$file"; tclsh $$file || status=1; done; exit $$status
 	tclsh check/independent.tcl
 

@@ -148,6 +148,7 @@ proc char::race_run {setup arc folder step trials} {
     variable constraint_slews
     variable constraint_settle
     variable longest_step
+    variable run_past
     variable loads
     lassign $arc timing_type related pin
     lassign [constraint_kind $timing_type] kind closing
@@ -189,7 +190,7 @@ proc char::race_run {setup arc folder step trials} {
         set lines [concat [input_lines $setup $start $events] [load_lines $setup [lightest $loads]]]
         set copy [concat [copy_lines $setup 0 $lines] [hold_lines $setup 0 $start]]
         lassign [expr {$value ? [list $true_pin $false_pin] : [list $false_pin $true_pin]}] high_pin low_pin
-        set control [list "tran 1p $end 0 $longest_step" \
+        set control [list "tran 1p [format %.6e [expr {$end + $run_past}]] 0 $longest_step" \
             "let right = v(x0.d_[node $high_pin]) - v(x0.d_[node $low_pin])" \
             "meas tran rest find right at=0" \
             "meas tran least min right from=[format %.6e [expr {$close + $after}]] to=$end"]

@@ -30,6 +30,10 @@ namespace eval char {
     variable settle_by_cell {cml_dlatch_p 3e-9 cml_dlatch_p_sleep 3e-9}
     variable settle_window 0.5e-9
     variable capacitance_slew 0.05
+    # Every transient runs one step past its last measure, since ngspice
+    # can read the stop time it printed as past its own last point (find
+    # at 2.216661e-09 failed on a run to that time).
+    variable run_past 1e-12
 
     # LIMITS
     # output drift over settle_window

@@ -319,6 +319,7 @@ proc char::delay_tables {setup arcs folder} {
     variable slews
     variable loads
     variable longest_step
+    variable run_past
     set middle [edge_middle $setup $slews]
     set end [expr {2 * $middle + [settle_time $setup]}]
 
@@ -346,7 +347,7 @@ proc char::delay_tables {setup arcs folder} {
             foreach load $loads {
                 set lines [concat [input_lines $setup $state [edge_events $setup $related $slew $middle]] [load_lines $setup $load]]
                 set copy [concat [copy_lines $setup 0 $lines] [hold_lines $setup 0 $state]]
-                set control [list "tran 1p [format %.6e $end] 0 $longest_step"]
+                set control [list "tran 1p [format %.6e [expr {$end + $run_past}]] 0 $longest_step"]
                 set j 0
                 foreach output $outputs {
                     lassign $output pin output_edge
@@ -407,6 +408,7 @@ proc char::signal_capacitance {setup folder} {
     variable capacitance_slew
     variable settle
     variable longest_step
+    variable run_past
     set inputs [dict get $setup inputs]
     if {[llength $inputs] == 0} {return {}}
     set middle [edge_middle $setup [list $capacitance_slew]]
@@ -414,7 +416,7 @@ proc char::signal_capacitance {setup folder} {
 
     # both edges of each pin and partner
     set copies {}
-    set control [list "tran 1p [format %.6e $end] 0 $longest_step"]
+    set control [list "tran 1p [format %.6e [expr {$end + $run_past}]] 0 $longest_step"]
     set names {}
     set copies_of {}
     set k 0
@@ -529,10 +531,11 @@ proc char::check_rest {cell when watts before} {
 proc char::leakage {setup folder} {
     variable settle
     variable settle_window
+    variable run_past
     set end [format %.6e $settle]
     set before [format %.6e [expr {$settle - $settle_window}]]
     set copies {}
-    set control [list "tran [format %.6e [expr {$settle_window / 25}]] $end"]
+    set control [list "tran [format %.6e [expr {$settle_window / 25}]] [format %.6e [expr {$settle + $run_past}]]"]
     set names {}
     set k 0
     foreach state [dict get $setup states] {

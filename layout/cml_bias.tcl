@@ -448,8 +448,8 @@ set cc_right [expr {$cc_x0 + ($cc_units - 1) * $cc_pitch + $kx1 - $kx0}]
 if {$cc_right > $width - 0.7} {error "cml_bias: the capacitor ends at $cc_right, too close to the ring; add columns"}
 
 # substrate ring, open at the top where VDD comes down
-set ring_x1 [expr {$width - 0.27}]
-draw::ring 0.27 0 $ring_x1 [expr {$template::height - 1.05}] 0.16 open
+# Its sides are the cell's edge ties.
+draw::ring $template::tie_x $template::tap_y [expr {$width - $template::tie_x}] $template::tie_top 0.16 open
 
 cell::finish $outdir
 quit -noprompt

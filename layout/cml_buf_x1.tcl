@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] lib rows.tcl]
 source [file join [file dirname [file normalize [info script]]] lib parts.tcl]
 
 # PARAMETERS
-set columns 34
+set columns 36
 set tail_pattern DTTTTTD
 set pair {pattern DABBAD gate_a A gate_b A_b drain_a Y_b drain_b Y source tail coverage 34}
 set load_ohm 1690.0
@@ -34,7 +34,7 @@ cell::signal_pin Y_b [expr {$y_column + 1}] $low [expr {$low + $template::pin_mi
 
 set right [parts::loads $ring_x1 $load_ohm $load_width \
     [expr {[lindex [parts::via_span $row Y] 0] + 0.145}] [expr {[lindex [parts::via_span $row Y_b] 0] + 0.145}]]
-set needed [expr {int(ceil(($right + 0.31) / $template::xgrid))}]
+set needed [parts::columns_for extblock $right]
 if {$needed > $columns} {error "cml_buf_x1 needs $needed columns, has $columns"}
 
 cell::finish $outdir

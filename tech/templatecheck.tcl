@@ -407,8 +407,14 @@ proc templatecheck::read_element {kind structure} {
             XY - STRING - SNAME {
                 dict set element [string tolower $name] $values
             }
+            STRANS {
+                dict set element strans [expr {[lindex $values 0] & 0xffff}]
+            }
+            MAG - ANGLE {
+                dict set element [string tolower $name] [lindex $values 0]
+            }
             ELFLAGS - PLEX - PROPATTR - PROPVALUE - WIDTH - PATHTYPE - BGNEXTN - ENDEXTN -
-            PRESENTATION - STRANS - MAG - ANGLE - COLROW {}
+            PRESENTATION - COLROW {}
             ENDEL {
                 break
             }
@@ -462,6 +468,126 @@ proc templatecheck::rectangle {points} {
 
 proc templatecheck::shape_text {layer x0 y0 x1 y1} {
     return [list [string tolower $layer] [um $x0] [um $y0] [um $x1] [um $y1]]
+}
+
+proc templatecheck::bounding_box {points} {
+    set xs [lmap {x y} $points {set x}]
+    set ys [lmap {x y} $points {set y}]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# FLATTENING
+# Returns what keeps a placement from being flattened, or nothing.
+proc templatecheck::unsupported_placement {element} {
+    set strans [expr {[dict exists $element strans] ? [dict get $element strans] : 0}]
+    set angle [expr {[dict exists $element angle] ? [dict get $element angle] : 0.0}]
+    set mag [expr {[dict exists $element mag] ? [dict get $element mag] : 1.0}]
+    if {$strans & 0x0006} {
+        return "an absolute angle or magnification"
+    }
+    if {abs($mag - 1.0) > 1e-9} {
+        return "magnification [format %g $mag]"
+    }
+    set quarters [expr {$angle / 90.0}]
+    if {abs($quarters - round($quarters)) > 1e-9} {
+        return "angle [format %g $angle]"
+    }
+    return ""
+}
+
+# A transform is {xx xy yx yy dx dy}: the point x y lands at
+# xx*x + xy*y + dx, yx*x + yy*y + dy. Placements turn by quarter turns
+# only, so the matrix holds 0 and +-1 and rectangles stay rectangles.
+proc templatecheck::placement_transform {element micron} {
+    set strans [expr {[dict exists $element strans] ? [dict get $element strans] : 0}]
+    set angle [expr {[dict exists $element angle] ? [dict get $element angle] : 0.0}]
+
+    # reflection about x, then rotation
+    set quarters [expr {round($angle / 90.0) % 4}]
+    lassign [lindex {{1 0} {0 1} {-1 0} {0 -1}} $quarters] cosine sine
+    set flip [expr {$strans & 0x8000 ? -1 : 1}]
+    lassign [dict get $element xy] x y
+    return [list $cosine [expr {-$sine * $flip}] $sine [expr {$cosine * $flip}] \
+        [expr {$x * $micron}] [expr {$y * $micron}]]
+}
+
+# The transform that applies inner, then outer.
+proc templatecheck::compose {outer inner} {
+    lassign $outer xx xy yx yy dx dy
+    lassign $inner inner_xx inner_xy inner_yx inner_yy inner_dx inner_dy
+    return [list \
+        [expr {$xx * $inner_xx + $xy * $inner_yx}] [expr {$xx * $inner_xy + $xy * $inner_yy}] \
+        [expr {$yx * $inner_xx + $yy * $inner_yx}] [expr {$yx * $inner_xy + $yy * $inner_yy}] \
+        [expr {$xx * $inner_dx + $xy * $inner_dy + $dx}] [expr {$yx * $inner_dx + $yy * $inner_dy + $dy}]]
+}
+
+# Returns the datatype 0 shapes of a structure and of everything placed
+# in it, as {layer datatype x0 y0 x1 y1 polygon structure} in the top
+# cell's microns; a polygon is given by its bounding box.
+proc templatecheck::flatten {structures name micron} {
+    variable flat_shapes {}
+    variable flat_problems {}
+    flatten_structure $structures $name {1 0 0 1 0.0 0.0} [list $name] $micron
+
+    # One subcell placed many times would repeat its problems.
+    foreach message [lsort -unique $flat_problems] {
+        problem $message
+    }
+    return $flat_shapes
+}
+
+proc templatecheck::flatten_structure {structures name transform path micron} {
+    variable flat_shapes
+    variable flat_problems
+    lassign $transform xx xy yx yy dx dy
+    foreach element [dict get $structures $name] {
+        set kind [dict get $element kind]
+        switch -- $kind {
+            BOUNDARY - BOX {
+                set datatype [dict get $element [expr {$kind eq "BOX" ? "boxtype" : "datatype"}]]
+                if {$datatype != 0} {continue}
+                set points {}
+                foreach {x y} [points $element $micron] {
+                    lappend points [expr {$xx * $x + $xy * $y + $dx}] [expr {$yx * $x + $yy * $y + $dy}]
+                }
+                set rect [rectangle $points]
+                set polygon [expr {$rect eq ""}]
+                if {$polygon} {set rect [bounding_box $points]}
+                lappend flat_shapes [list [dict get $element layer] 0 {*}$rect $polygon $name]
+            }
+            PATH {
+                if {[dict get $element datatype] == 0} {
+                    lappend flat_problems "GDS structure $name has a PATH on [dict get $element layer]/0, which the edge rule does not read"
+                }
+            }
+            AREF {
+                lappend flat_problems "GDS structure $name has an AREF of [dict get $element sname], which the edge rule does not flatten"
+            }
+            SREF {
+                set child [dict get $element sname]
+                if {![dict exists $structures $child]} {
+                    lappend flat_problems "GDS structure $name places $child, which the GDS does not define"
+                    continue
+                }
+                if {$child in $path} {
+                    set through [lrange $path [lsearch -exact $path $child]+1 end]
+                    set message "GDS structure $child places itself"
+                    if {[llength $through] > 0} {append message " through [join $through {, }]"}
+                    lappend flat_problems $message
+                    continue
+                }
+                set reason [unsupported_placement $element]
+                if {$reason ne ""} {
+                    lappend flat_problems "GDS structure $name places $child with $reason, which the edge rule does not flatten"
+                    continue
+                }
+                set placement [placement_transform $element $micron]
+                flatten_structure $structures $child [compose $transform $placement] \
+                    [concat $path [list $child]] $micron
+            }
+        }
+    }
 }
 
 # LEF RULES
@@ -741,6 +867,143 @@ proc templatecheck::check_gds {library macro} {
     }
 }
 
+# EDGE RULE
+# Within its clearance of an edge a layer is drawn only in its bands, and
+# every band is drawn by shapes that reach the edge line.
+proc templatecheck::check_edges {library macro} {
+    set structures [dict get $library structures]
+    set name [dict get $macro name]
+    if {![dict exists $structures $name] || ![dict exists $macro size]} {return}
+    lassign [dict get $macro size] width height
+
+    # layers by GDS number
+    set layer_names {}
+    dict for {layer rule} $::template::edge_layers {
+        dict set layer_names [dict get $rule gds] $layer
+    }
+    set shapes {}
+    set unknown {}
+    foreach shape [flatten $structures $name [dict get $library micron]] {
+        set gds [lrange $shape 0 1]
+        if {[dict exists $layer_names $gds]} {
+            dict lappend shapes [dict get $layer_names $gds] $shape
+        } else {
+            lappend unknown $gds
+        }
+    }
+    foreach gds [lsort -unique -integer -index 0 $unknown] {
+        problem "layer [join $gds /] has no edge clearance in the template"
+    }
+
+    # each layer at each edge
+    dict for {layer rule} $::template::edge_layers {
+        set clearance [dict get $rule clearance]
+        set layer_shapes [expr {[dict exists $shapes $layer] ? [dict get $shapes $layer] : {}}]
+        foreach {edge line} [list left 0.0 right $width bottom 0.0 top $height] {
+            set bands [template::edge_bands $layer $edge]
+            if {$clearance > 0} {
+                check_clearance $layer $layer_shapes $edge $line $clearance $bands $name
+            }
+            foreach band $bands {
+                check_band_drawn $layer $layer_shapes $edge $line $band $width
+            }
+        }
+    }
+}
+
+# Extents of a shape {x0 y0 x1 y1} across an edge and along it.
+proc templatecheck::edge_extents {edge x0 y0 x1 y1} {
+    if {$edge in {left right}} {
+        return [list $x0 $x1 $y0 $y1]
+    }
+    return [list $y0 $y1 $x0 $x1]
+}
+
+proc templatecheck::check_clearance {layer shapes edge line clearance bands top_cell} {
+    variable tolerance
+    foreach shape $shapes {
+        lassign $shape - - x0 y0 x1 y1 polygon structure
+        lassign [edge_extents $edge $x0 $y0 $x1 $y1] low high
+
+        # A shape exactly one clearance away passes.
+        if {$low >= $line + $clearance - $tolerance || $high <= $line - $clearance + $tolerance} {
+            continue
+        }
+
+        # y extent of the part within the clearance
+        if {$edge in {left right}} {
+            set part_low $y0
+            set part_high $y1
+        } else {
+            set part_low [expr {max($y0, $line - $clearance)}]
+            set part_high [expr {min($y1, $line + $clearance)}]
+        }
+        set inside 0
+        foreach band $bands {
+            lassign $band band_low band_high
+            if {$part_low >= $band_low - $tolerance && $part_high <= $band_high + $tolerance} {
+                set inside 1
+                break
+            }
+        }
+        if {$inside} {continue}
+
+        set distance [expr {max(0.0, $low - $line, $line - $high)}]
+        set text "$layer [um $x0] [um $y0] [um $x1] [um $y1]"
+        if {$polygon} {set text "$layer polygon within [um $x0] [um $y0] [um $x1] [um $y1]"}
+        if {$structure ne $top_cell} {append text " in structure $structure"}
+        problem "$text is [um $distance] from the $edge edge, inside its [um $clearance] clearance and outside its bands"
+    }
+}
+
+# Polygons never count towards a band: their bounding box could cover
+# more of the edge than they do.
+proc templatecheck::check_band_drawn {layer shapes edge line band width} {
+    variable tolerance
+    lassign $band band_low band_high
+    if {$edge in {left right}} {
+        set axis y
+        set low $band_low
+        set high $band_high
+    } else {
+        set axis x
+        set low 0.0
+        set high $width
+    }
+
+    # spans of the shapes that reach the edge line
+    set spans {}
+    foreach shape $shapes {
+        lassign $shape - - x0 y0 x1 y1 polygon
+        if {$polygon} {continue}
+        lassign [edge_extents $edge $x0 $y0 $x1 $y1] across_low across_high along_low along_high
+        if {$across_low > $line + $tolerance || $across_high < $line - $tolerance} {continue}
+        lappend spans [list $along_low $along_high]
+    }
+
+    # gaps between them
+    set gaps {}
+    set reached $low
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span start end
+        if {$start > $reached + $tolerance} {
+            lappend gaps "[um $reached] to [um [expr {min($start, $high)}]]"
+        }
+        set reached [expr {max($reached, $end)}]
+        if {$reached >= $high - $tolerance} {break}
+    }
+    if {$reached < $high - $tolerance} {
+        lappend gaps "[um $reached] to [um $high]"
+    }
+
+    set text "$layer band y [um $band_low] to [um $band_high] at the $edge edge is not drawn to the edge"
+    if {$gaps eq [list "[um $low] to [um $high]"]} {
+        problem $text
+    } elseif {[llength $gaps] > 0} {
+        problem "$text from $axis [join $gaps {, }]"
+    }
+}
+
 # ENTRY
 # Returns the list of problems; an empty list means the cell follows the
 # template.
@@ -766,6 +1029,7 @@ proc templatecheck::check {lef_path gds_path} {
     }
     if {$macro ne "" && $library ne ""} {
         check_gds $library $macro
+        check_edges $library $macro
     }
     return $problems
 }

@@ -726,7 +726,7 @@ test char-lef-size {a LEF without SIZE fails} -body {
 test char-lef-area {area is the committed LEF's SIZE} -body {
     set macro [char::read_lef lef/cml_buf_x1.lef cml_buf_x1]
     format %.4f [expr {[dict get $macro width] * [dict get $macro height]}]
-} -result 246.7584
+} -result 261.2736
 
 test char-netlist-missing {a cell without its extracted netlist fails} -body {
     char::subcircuit_ports [case absent.spice] cml_buf_x1

@@ -27,9 +27,37 @@ proc cell::rails {} {
     port shape abutment
     draw::pin VDD metal1 0 [expr {$top - $half}] $width [expr {$top + $half}] inout power
     port shape abutment
+    ties
+}
 
-    # substrate tie under VSS
-    draw::ptap 0.12 -0.08 [expr {$width - 0.12}] 0.08
+# EDGE TIES
+# The tap under VSS and the tie up each side paint p+ diffusion to the
+# edges, so that they merge with a neighbour's; their contacts keep the
+# Cont clearance from every edge.
+proc cell::ties {} {
+    variable width
+    set half [expr {$template::contact_width / 2.0}]
+    set over $template::activ_over_contact
+    set low [expr {$template::tap_y - $half}]
+    set high [expr {$template::tap_y + $half}]
+    set top [expr {$template::tie_top + $half}]
+    draw::ptap 0.12 $low [expr {$width - 0.12}] $high
+    draw::rect psd 0 0 $width [expr {$high + $over}]
+    foreach x [list $template::tie_x [expr {$width - $template::tie_x}]] {
+        draw::ptap [expr {$x - $half}] $low [expr {$x + $half}] $top
+    }
+    draw::rect psd 0 0 [expr {$template::tie_x + $half + $over}] [expr {$top + $over}]
+    draw::rect psd [expr {$width - $template::tie_x - $half - $over}] 0 $width [expr {$top + $over}]
+}
+
+# Right edge of the edge tie's Activ and pSD, seen from inside the cell.
+proc cell::tie_activ_left {} {
+    variable width
+    return [expr {$width - $template::tie_x - $template::contact_width / 2.0 - $template::activ_over_contact}]
+}
+
+proc cell::tie_psd_left {} {
+    return [expr {[tie_activ_left] - $template::psd_over_activ}]
 }
 
 # BIAS TRACKS

@@ -65,15 +65,20 @@ parts::ring $ring_x1
 parts::gate_pins $row 0 CLK CLK_b
 parts::gate_pins $row 1 D D_b
 switch [dict get $load kind] {
-    rppd {set right [parts::loads $ring_x1 [dict get $load ohm] [dict get $load width] $q_x $qb_x]}
-    pmos {set right [parts::pmos_loads $ring_x1 $load $q_x $qb_x]}
+    rppd {
+        set right [parts::loads $ring_x1 [dict get $load ohm] [dict get $load width] $q_x $qb_x]
+        set needed [parts::columns_for extblock $right]
+    }
+    pmos {
+        set right [parts::pmos_loads $ring_x1 $load $q_x $qb_x]
+        set needed [parts::columns_for nwell $right]
+    }
     default {error "no load kind [dict get $load kind]"}
 }
 if {$sleeps} {
     set sleep_right [sleep::outside [expr {$ring_x1 + 0.15 + 0.24}] $right $nets [dict get $sleep switch]]
-    set right [expr {max($right, $sleep_right)}]
+    set needed [expr {max($needed, [parts::columns_for nwell $sleep_right])}]
 }
-set needed [expr {int(ceil(($right + 0.31) / $template::xgrid))}]
 if {$needed > $columns} {error "$cell needs $needed columns, has $columns"}
 
 if {![info exists abstract]} {set abstract 1}

@@ -14,13 +14,11 @@ namespace eval parts {
     # FLOORPLAN
     variable link_x 0.9
     variable row_x0 1.45
-    variable ring_x0 0.27
     variable tail_strap_y 3.0
     variable drain_bus_y {8.70 10.20}
     variable strap_y {10.75 11.40 12.05}
     variable pair_bottom 10.5
     variable gate_bus_step 0.8
-    variable ring_top 14.0
     variable wire_width 0.2   ;# Metal2 buses and straps, the layer's least width
 
     # PMOS LOADS
@@ -100,7 +98,6 @@ proc parts::pair_row {segments buses straps x0} {
     variable strap_y
     variable pair_bottom
     variable gate_bus_step
-    variable ring_top
     set fingers [draw::fingers [unit $pair_w $pair_l 2] 2]
     set pad_y [expr {$pair_bottom + [draw::yof $fingers G0] - [draw::yof $fingers D0] + $pair_w / 2.0}]
     set bus_a [expr {$pad_y + 0.065}]
@@ -162,7 +159,7 @@ proc parts::pair_row {segments buses straps x0} {
             dict lappend gates D $gate
             draw::vwire metal1 $outer $y [expr {$pad_y + 0.08}] 0.26
             draw::hwire metal1 $pad_y $outer $gate 0.16
-            draw::vwire metal1 $gate [expr {$pad_y - 0.08}] $ring_top 0.26
+            draw::vwire metal1 $gate [expr {$pad_y - 0.08}] $template::tie_top 0.26
         }
 
         set right [expr {[dict get $strip right] + 0.15}]
@@ -253,10 +250,9 @@ proc parts::straps {row nets} {
     }
 }
 
+# The ring's bottom and left sides lie on the cell's edge ties.
 proc parts::ring {right} {
-    variable ring_x0
-    variable ring_top
-    draw::ring $ring_x0 0 $right $ring_top
+    draw::ring $template::tie_x $template::tap_y $right $template::tie_top
 }
 
 # Drain buses on the given levels, each from its start to its end.
@@ -271,7 +267,8 @@ proc parts::drain_buses {levels start_lower start_upper end_lower end_upper} {
 # Two rppd loads stand right of the ring with their upper heads under the
 # VDD rail. The lower drain bus runs on from start_lower to the near load,
 # the upper one from start_upper to the far load. Returns the right edge
-# of the far load.
+# of the far load's EXTBlock, which the extblock step grows 0.18 over its
+# GatPoly.
 proc parts::rppd_length {ohm width} {
     # R = 260 Ohm/sq x l / w + 2 x 35 Ohm um / w
     set length [expr {($ohm - 2 * 35.0 / $width) * $width / 260.0}]
@@ -283,7 +280,8 @@ proc parts::loads {ring_x1 ohm width start_lower start_upper} {
     set length [rppd_length $ohm $width]
     set load [draw::device rppd w $width l $length bar 0 guard 0 vias 0]
     lassign [draw::bbox $load] bx0 by0 bx1 by1
-    set top [expr {$template::height - $template::rail_width / 2.0 + 0.32}]
+    # The heads' pSD and EXTBlock end at the top edge's clearance.
+    set top [expr {$template::height - $template::rail_width / 2.0 + 0.295}]
     set y [expr {$top - ($by1 - $by0)}]
     set near_x [expr {$ring_x1 + 1.15}]
     set far_x [expr {$near_x + 1.7}]
@@ -302,7 +300,19 @@ proc parts::loads {ring_x1 ohm width start_lower start_upper} {
     draw::via12 $far_x $upper
     draw::vwire metal1 $far_x [draw::yof $far R2] $upper 0.3
     drain_buses $drain_bus_y $start_lower $start_upper [expr {$near_x + 0.145}] [expr {$far_x + 0.145}]
-    return [expr {$far_x + ($bx1 - $bx0) / 2.0}]
+    return [expr {$far_x + $width / 2.0 + 0.18}]
+}
+
+# Columns a cell needs for what stands right of its ring: EXTBlock keeps
+# 0.31 from the right tie's pSD (EXTB.c), an n-well 0.24 from its Activ
+# (NW.f).
+proc parts::columns_for {kind right} {
+    switch -- $kind {
+        extblock {set edge [expr {$right + 0.31 + $cell::width - [cell::tie_psd_left]}]}
+        nwell {set edge [expr {$right + 0.24 + $cell::width - [cell::tie_activ_left]}]}
+        default {error "no clearance to the edge tie for $kind"}
+    }
+    return [expr {int(ceil([draw::snap $edge] / $template::xgrid - 1e-6))}]
 }
 
 # PMOS LOADS
@@ -350,8 +360,9 @@ proc parts::pmos_loads {ring_x1 load start_lower start_upper} {
     set ring_y0 [expr {[template::track_y VBP] - $ring_clearance}]
     set ring_y1 [expr {$y + $height + 0.1}]
     set well_right [expr {$ring_x2 + 0.15 + $draw::well_surround}]
-    if {$well_right > $cell::width - 0.31} {
-        error "PMOS loads need [draw::snap [expr {$well_right + 0.31}]] um, the cell is $cell::width um wide"
+    set needed [columns_for nwell $well_right]
+    if {$needed * $template::xgrid > $cell::width + 1e-6} {
+        error "PMOS loads need $needed columns, the cell is $cell::width um wide"
     }
     set near [draw::place $device load_upper $near_x $y 90 $names]
     set far [draw::place $device load_lower $far_x $y 90 $names]

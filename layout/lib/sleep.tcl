@@ -154,7 +154,7 @@ proc sleep::inside {x0 riser switch decap soft upper_x0} {
     draw::vwire metal1 [draw::xof $cap G] [expr {$vbn - 0.145}] [draw::yof $cap G] 0.17
     draw::via12 [draw::xof $cap G] $vbn
     draw::vwire metal1 [expr {$upper_x0 + 0.15}] [expr {[draw::yof $cap S] - 0.13}] [expr {[draw::yof $cap D] + 0.13}] 0.26
-    draw::vwire metal1 [draw::xof $cap D] [draw::yof $cap D] $parts::ring_top $stub_width
+    draw::vwire metal1 [draw::xof $cap D] [draw::yof $cap D] $template::tie_top $stub_width
 
     return [dict create right [expr {max([dict get $slow right], $cap_right)}] tg $tg_drop stbyb $link_x \
         stby [list [draw::xof $pull G] $stby_x]]
@@ -188,12 +188,12 @@ proc sleep::outside {x0 loads_right nets switch} {
     # upright inverter
     # A quarter turn puts the drain on top, the source at the bottom and
     # the gate contact up the east side. Beside the PMOS loads the well
-    # overlaps theirs, because NW.b wants 0.62 between wells. Magic's box
-    # of an rppd load ends at its poly, 0.2 short of the SalBlock, so the
-    # well stands 0.05 clear of that.
+    # overlaps theirs, because NW.b wants 0.62 between wells. Beside rppd
+    # loads, whose right edge is their EXTBlock, 0.18 over the GatPoly, the
+    # well stands 0.05 clear of their SalBlock, 0.2 over the GatPoly.
     set upright [device sg13_lv_pmos [dict get $switch inverter_w] [dict get $switch inverter_l]]
     lassign [draw::bbox $upright] bx0 by0 bx1 by1
-    set x [expr {[llength $parts::nring] ? $loads_right - 0.2 : $loads_right + 0.25}]
+    set x [expr {[llength $parts::nring] ? $loads_right - 0.2 : $loads_right + 0.07}]
     set y [expr {$stby - 0.95}]
     set inverter_p [draw::place $upright sleep_inverter_p $x $y 90 {D S G}]
     set right [expr {$x + $by1 - $by0}]

@@ -1,0 +1,2 @@
+[library]
+cells = ["cell_a", "cell_b", "cell_c"]

@@ -21,7 +21,7 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell and view (netlists, layouts, LEF, extracted netlists, Liberty), installs the LEF and Liberty into lef/ and lib/, and regenerates the report tables in doc/ |
+| `make` | builds every cell and view (netlists, layouts, LEF, extracted netlists, Liberty) and the abutment array cml_row, installs the LEF and Liberty into lef/ and lib/, and regenerates the report tables in doc/ |
 | `make test` | builds every view under build/, runs `signoff run` on each configuration and prints signoff/pending, then runs the project's own tests on the sign-off run's bench folders |
 | `make edge` | takes the input edge of characterisation again from the extracted cml_buf_x1 and rewrites signoff/edge.toml (committed, so a build does not run it) |
 | `make corners` | runs every bench and spec row at the corners beyond CI (benches/corners.toml, through `signoff run --only spec`) and regenerates doc/corners.md |
@@ -31,9 +31,9 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 
 ## Sign-off
 
-The project is signed off with the `signoff` command (version 1.6c on this machine), which the project needs but does not contain. It judges DRC, LVS, extraction, LEF, originality, the Verilog and Liberty models against ngspice, the specification rows of signoff/abba_latch.toml and the rebuilt views. signoff/matching.toml signs off the study layout cml_dlatch_r_aabb beside cml_dlatch_r (DRC, LVS, extraction) and holds the gradient rows of the matching study. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
+The project is signed off with the `signoff` command (version 1.6c on this machine), which the project needs but does not contain. It judges DRC, LVS, extraction, LEF, originality, the Verilog and Liberty models against ngspice, the specification rows of signoff/abba_latch.toml and the rebuilt views. signoff/matching.toml signs off the study layout cml_dlatch_r_aabb beside cml_dlatch_r (DRC, LVS, extraction) and holds the gradient rows of the matching study. signoff/block.toml signs off cml_row (DRC, LVS, extraction), the array that layout/cml_row.py writes from the library's cell list with every ordered pair of cells side by side, each cell beside its mirror image, in a row and in a flipped row on its VDD rail; tests/abutment.test fails when a library cell or pair is missing from it. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
 
-The locked part of the specification (kinds, kit, corners and the acceptance rows) is in signoff/abba_latch.limits.toml and signoff/matching.limits.toml. They are copies of the specification's lock and are never edited.
+The locked part of the specification (kinds, kit, corners and the acceptance rows) is in signoff/abba_latch.limits.toml and signoff/matching.limits.toml. They are copies of the specification's lock and are never edited. The lock holds no limits for signoff/block.toml, whose kind, kit and corners are the project's own.
 
 ## Tools
 
@@ -47,6 +47,6 @@ The locked part of the specification (kinds, kit, corners and the acceptance row
 | KLayout | 0.30.8 | DRC through signoff, and the Python module for GDS post-processing |
 | tclsh with tcllib | 8.6.16, tcllib 2.0 | characterisation, reports and tests |
 | Icarus Verilog | 13.0 | runs the sleep latches' Verilog models in the wake-up benches and their tests |
-| Python | 3.11 or newer | tomllib reads the configuration |
+| Python | 3.11 or newer | tomllib reads the configuration; the klayout module writes cml_row and post-processes GDS |
 
 The PDK is IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2`, with the kit's Magic device generators, xschem symbols and ngspice models. .ci/run installs the Debian packages it uses where they are missing, calls `make test`, and ends with the count of test cases over every tcltest file that ran, as a line `N passed, N failed` (tests/count.tcl). A test file whose totals are missing or garbled fails the run.
