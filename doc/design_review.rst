@@ -181,3 +181,48 @@ The fourth round took up the row wake-up bench and the cost of characterising fi
      - Every point is its own ngspice run in its own folder. The stimulus, measures, six bisection steps and options are unchanged.
      - tests/char.test, the Liberty files compared before and after, and the CI time in doc/budget.md.
 
+
+Block review: the routed block and the sleeping bias
+----------------------------------------------------
+
+The block review took up the routed block, the sleeping bias, the refinement of the toggle rate and the budgets, and a routing probe at the same review placed five cells in two rows. The parts that are not built yet are named with the step of the order of work that builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A sleeping bias that grounds IREF wakes its tails after 69 ns at tt and 89 ns at ss 125 C, against 1.0 to 1.4 ns with the node held.
+     - high
+     - The IREF node of cml_bias_sleep is held near its level through standby, judged by the path's standby and wake-up rows.
+     - Step 6 (cml_bias_sleep); signoff/pending lists the cell.
+   * - 2
+     - Two bias cells on one VBN and IREF halve every tail (203 uA to 102 uA).
+     - high
+     - Bias domains sit in rows of their own with their own IREF pin and STBY net, drawn apart in the block schematic.
+     - Steps 2, 3 and 6 (the routed block, its schematic and cml_bias_sleep); signoff/pending lists them.
+   * - 3
+     - The command's routed check does not ask a block of LEF-block cells to use every library cell.
+     - low
+     - A short own test of the block's Verilog, and a pending row starting 'tool:'.
+     - Step 2 (the routed block); signoff/pending lists it.
+   * - 4
+     - Cells without a sleep switch lose their state on a sleeping bias while their models keep running.
+     - medium
+     - Only sleep cells sit on cml_bias_sleep; the datasheet states the rule and the path bench compares the models with the circuit.
+     - Step 6 (cml_bias_sleep); signoff/pending lists the cell.
+   * - 5
+     - The budget lines add up to more than the 60 minutes of CI.
+     - medium
+     - CI gets cheaper by at least 15 minutes before the load and wire studies, and each addition is timed when it lands.
+     - Step 4; doc/budget.md gives each CI time with its run.
+   * - 6
+     - The cells do not abut. Side by side, each ring's p+ implant stood 0.09 um and its Activ 0.12 um inside the left edge, and the tap under VSS 0.02 um and 0.05 um inside both edges, so two neighbours failed pSD.b and Act.b. The array of every ordered pair of the six cells, built before this fix, gave 323 pSD.b, 153 Act.b, 5 EXTB.b and 2 Sal.b errors in the kit's DRC; the last two came from the rppd heads, 0.129 um under the top edge, facing a flipped row's.
+     - high
+     - An edge rule in the template. The tap under VSS and a p+ tie up each side paint Activ and pSD to the edge in bands that every cell draws alike, so neighbours merge there, and every other shape keeps half its spacing rule from the edge (GatPoly 0.15 um, for pSD.j). The left tie is the guard ring's side. The rppd heads moved 25 nm down. Where a load or switch stood nearer the right edge than EXTB.c or NW.f allow from the new right tie, the cell grew: cml_buf_x1 by two columns, cml_dlatch_r, cml_dlatch_p and cml_dlatch_r_sleep by one.
+     - tests/template.test judges every built cell against the edge rule, with a case just inside each edge's clearance and one at it. cml_row (layout/cml_row.py) places every ordered pair of library cells, each cell beside its mirror image on both sides, in a row and in a flipped row on its VDD rail, and signoff/block.toml signs off its DRC, LVS and extraction. tests/abutment.test fails when a library cell or pair is missing from it.

@@ -17,9 +17,28 @@ Every cell is a LEF block of CLASS BLOCK, 15.12 um high (36 tracks of 0.42 um) a
 
 Metal1 and Metal2 are obstructed over the whole cell apart from the pins, so a router passes over a cell on Metal3 and above.
 
+### Edges
+
+A p+ tap runs along the bottom edge under VSS, and a p+ tie runs up each side from the tap to y = 14.15 um. Their Activ and pSD are drawn to the edges, so the ties of two neighbours merge into one, and their contacts stand at least 0.10 um inside. The left tie is the side of the guard ring. Near every edge, every other shape keeps half its layer's largest spacing rule from the edge, so two cells side by side, or two rows that share a rail, meet DRC in any order and flip.
+
+| Layer | Clearance from an edge | Drawn to the edge |
+|---|---|---|
+| Activ | 0.105 um | the tap (y 0 to 0.33 um) and the side ties (y 0 to 14.15 um) |
+| pSD | 0.155 um | over the tap and the side ties, 0.03 um beyond each |
+| GatPoly | 0.15 um, so that a neighbour's pSD stays 0.30 um from an NFET gate (pSD.j) | none |
+| Cont | 0.10 um | none |
+| Metal1 | 0.11 um | the rails |
+| Via1 | 0.11 um | none |
+| Metal2 | 0.12 um | the bias tracks |
+| EXTBlock | 0.155 um | none |
+| SalBlock | 0.21 um | none |
+| NWell | 0.31 um | none |
+
+A load or switch keeps the kit's rules from the right tie as well (EXTBlock 0.31 um from its pSD, an n-well 0.24 um from its Activ), which set the widths of the cells with loads at the right edge. tests/template.test holds every built cell to this rule. The abutment array cml_row places every ordered pair of the six cells side by side, each cell beside its mirror image on both sides, in a row and in a flipped row that shares the first row's VDD rail: 98 cells, 96 junctions side by side and 95 pairs of cells facing each other across the rail. `signoff run signoff/block.toml` passes its DRC, LVS and extraction (the sign-off run of the tree of issue 17), and its bench holds each bias track of either row within 0.3% of the sum of its cells' own extracted capacitance, which the row bench strings together.
+
 ### Supply straps
 
-Two abutting rows share each rail. The tail sources sit on the local VSS, while VBN is referred to the VSS of cml_bias, so a rail that rises along the row takes current from the far tails. A tail loses about 1.2% of its current for each mV of rise. A row must therefore have a strap to both rails at least every four cml_buf_x1 widths (90 um of rail, 1.7 mA of tail current in two rows). The rail bench below holds this rule at 2 mV of rise, which also keeps each strap under the 1.26 mA that the kit's 1 mA/um allows on the rail.
+Two abutting rows share each rail. The tail sources sit on the local VSS, while VBN is referred to the VSS of cml_bias, so a rail that rises along the row takes current from the far tails. A tail loses about 1.2% of its current for each mV of rise. A row must therefore have a strap to both rails at least every four cml_buf_x1 widths (69 um of rail, 1.7 mA of tail current in two rows). The rail bench below holds this rule at 2 mV of rise, which also keeps each strap under the 1.26 mA that the kit's 1 mA/um allows on the rail.
 
 ## Ports
 
@@ -63,7 +82,7 @@ The sleep latches are cml_dlatch_r and cml_dlatch_p with a switch on the gate of
 
 The wake is paced by a soft start. The inverter that makes the complement of STBY has a weak 0.15/3 um PMOS, and a 2/1 um NMOS gate on its output slows its rise, so the NMOS of the transmission gate opens over about 20 ns and tg follows its gate up. The tail gates then draw their charge from VBN slowly enough for the follower of cml_bias to supply a row of them. The row bench wakes 16 cml_dlatch_r_sleep together on one cml_bias, with the rails and the VBN line as resistors and an always-on cml_dlatch_r at the far end of the line. Its table below gives the VBN dip and the share of its tail current that the always-on latch loses. At tt that share is just over the 10% of its row, so a block that wakes 16 sleep latches at once should give always-on latches a VBN line of their own or stagger STBY. A 1.5/3 um NMOS on VBN is the cell's own decoupling.
 
-The switch devices stand inside the p+ ring right of the tail row, the decoupling above the tracks, and the two PMOS right of the loads in one n-well with an n+ tap to VDD. cml_dlatch_r_sleep is 58 columns wide and cml_dlatch_p_sleep 60.
+The switch devices stand inside the p+ ring right of the tail row, the decoupling above the tracks, and the two PMOS right of the loads in one n-well with an n+ tap to VDD. cml_dlatch_r_sleep is 59 columns wide and cml_dlatch_p_sleep 60.
 
 The state is lost in standby and is undefined after STBY falls until the first transparent phase. The Verilog models give x on Q and Q_b from STBY rising until CLK has been high for its minimum pulse width after the published wake-up time of 100 ns (the limit of rows wake_tail_ss, wake_p_tail_ss and row_wake_ss). The sign-off command holds STBY low in its logic and arcs checks, so standby and wake-up are judged only by the standby, wake and row benches and their rows.
 
@@ -75,7 +94,7 @@ Every figure comes from the extracted netlist of the layout, simulated in ngspic
 
 <!-- generated by report/datasheet.tcl; do not edit by hand -->
 
-Figures from `signoff sim signoff/abba_latch.toml BENCH` on tree 04c8359, 2026-12-20.
+Figures from `signoff sim signoff/abba_latch.toml BENCH` on tree 8bffb6b, 2026-12-20.
 
 ### cml_bias
 
@@ -98,7 +117,7 @@ Area 1233.79 um^2 (81.600 by 15.120 um, from its LEF).
 
 ### cml_buf_x1
 
-Area 246.76 um^2 (16.320 by 15.120 um, from its LEF).
+Area 261.27 um^2 (17.280 by 15.120 um, from its LEF).
 
 | Figure | tt | ss | Unit | Bench |
 |---|---|---|---|---|
@@ -110,7 +129,7 @@ Area 246.76 um^2 (16.320 by 15.120 um, from its LEF).
 
 ### cml_dlatch_r
 
-Area 377.40 um^2 (24.960 by 15.120 um, from its LEF).
+Area 384.65 um^2 (25.440 by 15.120 um, from its LEF).
 
 | Figure | tt | ss, -40 C | ss, 125 C | Unit | Bench |
 |---|---|---|---|---|---|
@@ -119,11 +138,11 @@ Area 377.40 um^2 (24.960 by 15.120 um, from its LEF).
 | Tail VDS, least of track and hold | 0.434 | 0.259 | 0.304 | V | latch |
 | Clock-pair VDS, least of track and hold | 0.075 | 0.070 | 0.080 | V | latch |
 | Hold margin against an opposing D | 0.972 | 0.992 | 0.935 | V/V | latch |
-| CLK to Q, Q falling, into one cml_buf_x1 | 85.9 | 91.5 | 90.5 | ps | latch |
+| CLK to Q, Q falling, into one cml_buf_x1 | 85.9 | 91.6 | 90.5 | ps | latch |
 
 ### cml_dlatch_p
 
-Area 391.91 um^2 (25.920 by 15.120 um, from its LEF).
+Area 399.17 um^2 (26.400 by 15.120 um, from its LEF).
 
 | Figure | tt | ss, -40 C | ss, 125 C | Unit | Bench |
 |---|---|---|---|---|---|
@@ -136,7 +155,7 @@ Area 391.91 um^2 (25.920 by 15.120 um, from its LEF).
 
 ### cml_dlatch_r_sleep
 
-Area 420.94 um^2 (27.840 by 15.120 um, from its LEF).
+Area 428.20 um^2 (28.320 by 15.120 um, from its LEF).
 
 | Figure | tt | ss, -40 C | ss, 125 C | Unit | Bench |
 |---|---|---|---|---|---|
@@ -146,8 +165,8 @@ Area 420.94 um^2 (27.840 by 15.120 um, from its LEF).
 | Clock-pair VDS, least of track and hold | 0.075 | 0.070 | 0.080 | V | latch_r_sleep |
 | Hold margin against an opposing D | 0.970 | 0.992 | 0.931 | V/V | latch_r_sleep |
 | CLK to Q, Q falling, into one cml_buf_x1 | 86.6 | 92.2 | 91.3 | ps | latch_r_sleep |
-| Wake-up, STBY falling to 90% tail current | 49.7 | 89.6 | 96.9 | ns | wake |
-| Wake-up, STBY falling to Q following D | 29.4 | 46.4 | 49.5 | ns | wake |
+| Wake-up, STBY falling to 90% tail current | 49.7 | 89.6 | 97.0 | ns | wake |
+| Wake-up, STBY falling to Q following D | 29.4 | 46.4 | 49.7 | ns | wake |
 | Tail-current fall of an always-on neighbour | 0.014 | 0.010 | 0.012 | A/A | wake |
 | VBN dip while it wakes | 1.20 | 0.88 | 1.34 | mV | wake |
 
@@ -164,9 +183,9 @@ Area 435.46 um^2 (28.800 by 15.120 um, from its LEF).
 | Hold margin against an opposing D | 0.955 | 0.990 | 0.903 | V/V | latch_p_sleep |
 | CLK to Q, Q falling, into one cml_buf_x1 | 87.7 | 94.5 | 93.5 | ps | latch_p_sleep |
 | Wake-up, STBY falling to 90% tail current | 49.7 | 89.5 | 96.8 | ns | wake_p |
-| Wake-up, STBY falling to Q following D | 37.4 | 63.4 | 65.4 | ns | wake_p |
+| Wake-up, STBY falling to Q following D | 37.4 | 63.4 | 65.5 | ns | wake_p |
 | Tail-current fall of an always-on neighbour | 0.024 | 0.024 | 0.024 | A/A | wake_p |
-| VBN dip while it wakes | 1.18 | 0.87 | 1.32 | mV | wake_p |
+| VBN dip while it wakes | 1.18 | 0.87 | 1.31 | mV | wake_p |
 
 ### Standby current, STBY asserted
 
@@ -201,17 +220,17 @@ Area 435.46 um^2 (28.800 by 15.120 um, from its LEF).
 
 | Figure | tt | ss | Unit | Bench |
 |---|---|---|---|---|
-| VSS rise, four x1 widths between straps | 1.45 | 1.46 | mV | rail |
-| Tail current lost by the middle cell | 1.79 | 1.38 | % | rail |
+| VSS rise, four x1 widths between straps | 1.54 | 1.55 | mV | rail |
+| Tail current lost by the middle cell | 1.89 | 1.46 | % | rail |
 | Current into one strap | 0.83 | 0.84 | mA | rail |
 
 ### Row of 16 cml_dlatch_r_sleep waking together
 
-| Figure | tt | ss, -40 C | ss, 125 C | Unit | Bench |
-|---|---|---|---|---|---|
-| VBN dip at the far end of the row | 8.84 | 5.94 | 8.84 | mV | row |
-| Tail-current fall of the always-on latch at the far end | 0.103 | 0.081 | 0.075 | A/A | row |
-| VSS rise, greatest of any cell | 1.71 | 1.70 | 1.70 | mV | row |
-| STBY falling to every sleep latch at 90% tail current | 49.8 | 88.5 | 96.4 | ns | row |
+| Figure | tt | ss, 125 C | Unit | Bench |
+|---|---|---|---|---|
+| VBN dip at the far end of the row | 8.85 | 8.85 | mV | row |
+| Tail-current fall of the always-on latch at the far end | 0.103 | 0.077 | A/A | row |
+| VSS rise, greatest of any cell | 1.69 | 1.68 | mV | row |
+| STBY falling to every sleep latch at 90% tail current | 49.9 | 96.4 | ns | row |
 
 <!-- end of generated tables -->
