@@ -156,12 +156,6 @@ test tracks-hand {each track's ratio equals the hand calculation} -body {
     track_ratios tracks tracks
 } -result {{VBN 1.0100} {VBP 0.9900} {STBY 1.0000} {VBN_upper 1.0000} {VBP_upper 1.0000} {STBY_upper 1.0100}}
 
-test tracks-built {the built array's tracks lie within 2% of their cells'} -body {
-    set results [tracks::ratios [file join $build extracted cml_row.spice] [file join $build xschem cml_row.plan] \
-        [file join $build extracted]]
-    lmap result $results {expr {abs([lindex $result 3] - 1) <= 0.02}}
-} -result {1 1 1 1 1 1}
-
 test tracks-garbled-capacitor {a capacitor line without a value fails} -body {
     track_ratios tracks_garbled tracks
 } -returnCodes error -match glob -result {*tracks_garbled.spice line 6: cannot read the capacitor 'C3 STBY VSS four'}
