@@ -225,9 +225,26 @@ TESTS := tests/count.test tests/template.test tests/report.test tests/study.test
     tests/standby.test tests/wake.test tests/row.test tests/centroid.test tests/gradient.test \
     tests/abutment.test
 
+# Each test file and the independent bench run as jobs of their own, so
+# that make -j spreads them over the cores; each leaves its output and its
+# exit status in build/unit, and the outputs are printed in order.
+UNIT_JOBS := $(TESTS:tests/%.test=%) independent_bench
+
 unit: build/template.spice $(BENCH_RUNS) $(SCHEMATIC_RUNS) $(STUDY_CELLS:%=build/gds/%.gds) build/gds/cml_row.gds
-	@status=0; for file in $(TESTS); do echo "tclsh $$file"; tclsh $$file || status=1; done; exit $$status
-	tclsh check/independent.tcl
+	@rm -rf build/unit && mkdir -p build/unit
+	@$(MAKE) --no-print-directory -k $(UNIT_JOBS:%=build/unit/%.status) || true
+	@status=0; for job in $(UNIT_JOBS); do \
+	    cat build/unit/$$job.log; \
+	    test "$$(cat build/unit/$$job.status 2> /dev/null)" = 0 || { echo "unit: $$job failed"; status=1; }; \
+	done; exit $$status
+
+build/unit/independent_bench.status:
+	@echo "tclsh check/independent.tcl" > build/unit/independent_bench.log
+	@tclsh check/independent.tcl >> build/unit/independent_bench.log 2>&1; echo $$? > $@
+
+build/unit/%.status:
+	@echo "tclsh tests/$*.test" > build/unit/$*.log
+	@tclsh tests/$*.test >> build/unit/$*.log 2>&1; echo $$? > $@
 
 test-files:
 	@echo $(TESTS)

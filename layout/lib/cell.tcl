@@ -50,7 +50,7 @@ proc cell::ties {} {
     draw::rect psd [expr {$width - $template::tie_x - $half - $over}] 0 $width [expr {$top + $over}]
 }
 
-# Right edge of the edge tie's Activ and pSD, seen from inside the cell.
+# x of the inner side of the right tie's Activ and of its pSD.
 proc cell::tie_activ_left {} {
     variable width
     return [expr {$width - $template::tie_x - $template::contact_width / 2.0 - $template::activ_over_contact}]
