@@ -82,3 +82,19 @@ The last of these jobs ran alone on one core for about five minutes, so the Make
 
 With the longest characterisations first and no LEF for the study layout, `.ci/run` on a fresh clone of commit 3535232 (`taskset -c 2,3`, empty HOME, 2026-12-20) passed in 3,141 s (52 min 21 s) on 2 cores with 483 passed, 0 failed. Another CI run of the previous commit shared the machine for its first 16 minutes. The characterisation ended after 25 minutes, `signoff run` of the library reported arcs in 756 s and spec in 1,145 s, and the own tests took about 7 minutes.
 
+
+## Cells that abut and cml_row
+
+The edge rule widened four cells by a column or two, and signoff/block.toml signs off cml_row, the abutment array of 98 cells. `.ci/run` on a fresh clone of commit 74fc680 (`taskset -c 0,1`, empty HOME, 2026-12-20, nothing else running on the machine) passed in 2,715 s (45 min 15 s) on 2 cores with 521 passed, 0 failed. There the own tests ran one after another for about 6 minutes, and tests/figures.test alone took 223 s of it. Since commit 0b17c4f each test file and the independent bench are a make job of their own with their own log, so they share the 2 cores, and they took 182 s on them.
+
+`.ci/run` on a fresh clone of commit 0b17c4f (`taskset -c 0,1`, empty HOME, 2026-12-20, nothing else running on the machine) passed in 2,508 s (41 min 48 s) on 2 cores with 521 passed, 0 failed. `signoff run` of the library reported arcs in 706 s, spec in 1,006 s and logic in 162 s, against 593 s, 998 s and 116 s in the run of 74fc680. Writing cml_row and its schematic takes about a second. The block configuration's checks ran side by side:
+
+| Check of signoff/block.toml | Time |
+|---|---|
+| drc | 75 s |
+| lvs | 57 s |
+| pex | 57 s |
+| spec (the extraction and benches/tracks.tcl) | 61 s |
+| faults (edge_tie_inset, the cells and cml_row rebuilt and its DRC run) | 52 s |
+
+That is about 2.5 minutes of wall time for cml_row, inside its budget line of 4 minutes.
