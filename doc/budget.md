@@ -97,4 +97,4 @@ The edge rule widened four cells by a column or two, and signoff/block.toml sign
 | spec (the extraction and benches/tracks.tcl) | 61 s |
 | faults (edge_tie_inset, the cells and cml_row rebuilt and its DRC run) | 52 s |
 
-That is about 2.5 minutes of wall time for cml_row, inside its budget line of 4 minutes.
+Their times add up to 302 s, so on 2 cores the configuration takes about 2.5 minutes, inside its budget line of 4 minutes.
