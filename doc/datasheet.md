@@ -34,7 +34,7 @@ A p+ tap runs along the bottom edge under VSS, and a p+ tie runs up each side fr
 | SalBlock | 0.21 um | none |
 | NWell | 0.31 um | none |
 
-A load or switch keeps the kit's rules from the right tie as well (EXTBlock 0.31 um from its pSD, an n-well 0.24 um from its Activ), which set the widths of the cells with loads at the right edge. tests/template.test holds every built cell to this rule. The abutment array cml_row places every ordered pair of the six cells side by side, each cell beside its mirror image on both sides, in a row and in a flipped row that shares the first row's VDD rail: 98 cells, 96 junctions side by side and 95 pairs of cells facing each other across the rail. `signoff run signoff/block.toml` passes its DRC, LVS and extraction (the sign-off run of the tree of issue 17), and its bench holds each bias track of either row within 0.3% of the sum of its cells' own extracted capacitance, which the row bench strings together.
+A load or switch keeps the kit's rules from the right tie as well (EXTBlock 0.31 um from its pSD, an n-well 0.24 um from its Activ), which set the widths of the cells with loads at the right edge. tests/template.test holds every built cell to this rule. The abutment array cml_row places every ordered pair of the six cells side by side, each cell beside its mirror image on both sides, in a row and in a flipped row that shares the first row's VDD rail: 98 cells, 96 junctions side by side and 95 pairs of cells facing each other across the rail. `signoff run signoff/block.toml` passes its DRC, LVS and extraction, and its bench finds each bias track of either row at 0.9973 to 0.9984 of the sum of its cells' own extracted capacitance, which the row bench strings together (both in `.ci/run` of commit 0b17c4f).
 
 ### Supply straps
 
