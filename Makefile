@@ -77,9 +77,9 @@ $(STUDY_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
 # ABUTMENT ARRAY
 # layout/cml_row.py writes the array and its schematic from the library's
 # cell list, so a cell that joins the library joins the array.
-build/gds/cml_row.gds build/xschem/cml_row.sch &: layout/cml_row.py $(LIBRARY) $(GDS) $(CELLS:%=xschem/%.sym)
+build/gds/cml_row.gds build/xschem/cml_row.sch build/xschem/cml_row.plan &: layout/cml_row.py $(LIBRARY) $(GDS) $(CELLS:%=xschem/%.sym)
 	@mkdir -p build/gds build/xschem build/log
-	@rm -f build/gds/cml_row.gds build/xschem/cml_row.sch
+	@rm -f build/gds/cml_row.gds build/xschem/cml_row.sch build/xschem/cml_row.plan
 	$(PYTHON) layout/cml_row.py $(LIBRARY) build/gds build/xschem > build/log/cml_row.txt 2>&1 || { cat build/log/cml_row.txt; exit 1; }
 
 # xschem ends with status 10 on a schematic that places subcircuit symbols,

@@ -8,6 +8,7 @@ set build [expr {[info exists env(BUILD)] ? [file normalize $env(BUILD)] : [file
 set case_gds [file join $build abutment_cases]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set used_cases {}
+source [file join $root tests lib gdswrite.tcl]
 file delete -force $case_gds
 file mkdir $case_gds
 
@@ -51,10 +52,47 @@ proc verdict {config gds expected} {
     return [join [concat $faults [list "exit status $status, output:"] $lines] \n]
 }
 
+# A plan defines cells by their prBoundary (cell NAME WIDTH HEIGHT) and
+# lists each row from the left (lower or upper): NAME~ is the mirror image,
+# NAME^ the cell turned a quarter, and +UM a gap before the next cell.
 proc case_gds {name} {
     lappend ::used_cases $name
     set gds [file join $::case_gds $name.gds]
-    exec $::python [file join $::root tests lib arraywrite.py] [file join $::cases $name.plan] $gds
+    set handle [open [file join $::cases $name.plan]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set cells {}
+    set placed {}
+    foreach line $lines {
+        set words [lassign $line kind]
+        switch -- $kind {
+            cell {
+                lassign $words cell width height
+                dict set sizes $cell [list $width $height]
+                lappend cells $cell [list [list boundary 189 4 0 0 $width $height]]
+            }
+            lower - upper {
+                set x 0.0
+                foreach token $words {
+                    if {[string index $token 0] eq "+"} {
+                        set x [expr {$x + [string range $token 1 end]}]
+                        continue
+                    }
+                    lassign [dict get $sizes [string trimright $token ~^]] width height
+                    set lower [expr {$kind eq "lower"}]
+                    switch -- [string index $token end] {
+                        ~ {set place [expr {$lower ? [list [expr {$x + $width}] 0 mirror angle 180] : [list [expr {$x + $width}] [expr {2 * $height}] angle 180]}]}
+                        ^ {set place [list [expr {$x + $height}] [expr {$lower ? 0 : $height}] angle 90]}
+                        default {set place [expr {$lower ? [list $x 0] : [list $x [expr {2 * $height}] mirror]}]}
+                    }
+                    lappend placed [list sref [string trimright $token ~^] {*}$place]
+                    set x [expr {$x + $width}]
+                }
+            }
+            default {error "$name.plan: cannot read '$line'"}
+        }
+    }
+    gdswrite::write $gds [concat $cells [list cml_row $placed]]
     return $gds
 }
 
