@@ -98,3 +98,5 @@ The edge rule widened four cells by a column or two, and signoff/block.toml sign
 | faults (edge_tie_inset, the cells and cml_row rebuilt and its DRC run) | 52 s |
 
 Their times add up to 302 s, so on 2 cores the configuration takes about 2.5 minutes, inside its budget line of 4 minutes.
+
+A third run, of commit 61b1ada (which changed only how tests/abutment.test writes its cases and a Makefile target list), under the same conditions passed in 2,909 s (48 min 29 s) with 521 passed, 0 failed: arcs 744 s, spec 1,094 s and logic 138 s, and every other part slower too. Runs of nearly the same tree thus differ by about 7 minutes, and one of the three ran past the 45 minutes the project keeps to. The saving of at least 15 minutes in step 4 is what gives CI its margin back.
