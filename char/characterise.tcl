@@ -51,7 +51,9 @@ proc char::characterise {config_path cell corner_name out} {
     # RESULTS
     write_atomic [file join $folder $cell.lib] [cell_group $setup $results]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    write_atomic [file join $folder summary.txt] "$cell at $corner_name: $runs ngspice runs, [format %.1f $seconds] s\n"
+    variable seed_notes
+    set notes [join [lmap note $seed_notes {string cat "  " $note \n}] ""]
+    write_atomic [file join $folder summary.txt] "$cell at $corner_name: $runs ngspice runs, [format %.1f $seconds] s\n$notes"
 }
 
 if {[llength $argv] != 4} {

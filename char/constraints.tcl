@@ -1,4 +1,8 @@
 namespace eval char {
+    # committed Liberty files by path, and what each search started from
+    variable committed {}
+    variable seed_notes {}
+
     # KINDS
     # the limit, and the edge of the related pin that closes the latch
     variable constraint_kinds {
@@ -80,30 +84,56 @@ proc char::stored {rest least share} {
 }
 
 # BISECTION
-# brackets holds each point's {fails works}. The judge is called with the
-# step and a list of {point gap} trials, and says for each whether the
-# cell works. Each step tries the middles, and each point's limit is the
-# working end after the last step. A point whose middles all worked or all
-# failed has its original ends tried in one more step, "ends": its
-# limit may lie near an end, but its bracket may as well hold no limit or
-# be the wrong way round.
-proc char::bisect {brackets steps judge} {
-    set original $brackets
-    for {set step 1} {$step <= $steps} {incr step} {
-        set trials {}
-        dict for {point bracket} $brackets {
-            lappend trials [list $point [expr {[tcl::mathop::+ {*}$bracket] / 2.0}]]
+# brackets holds each point's {fails works}; steps cut it into 2^steps
+# cells, and a point's limit is the working end of the cell where the
+# cell of the library starts to work. The judge is called with a round and
+# a list of {point gap} trials, and says for each whether the cell works.
+# A point without a seed tries the middle of what is left in each round,
+# so it takes steps rounds. A point with a seed, the limit of an earlier
+# run, tries the seed and then its neighbours at strides of 1, 2, 4 and so
+# on until it holds a working and a failing trial, and then their middles:
+# two trials when the limit has not moved. Where the verdicts rise once
+# along the bracket, both give the same limit. A point whose search never
+# tried one of its ends has both original ends tried in one more round,
+# "ends": its limit may lie near an end, but its bracket may as well hold
+# no limit or be the wrong way round.
+proc char::bisect {brackets steps judge {seeds {}}} {
+    set cells [expr {2 ** $steps}]
+    set searches {}
+    dict for {point bracket} $brackets {
+        set search [dict create fails 0 works $cells stride 1 seed ""]
+        if {[dict exists $seeds $point]} {
+            dict set search seed [seed_index $bracket $cells [dict get $seeds $point]]
         }
-        foreach {point bracket} $brackets works [judged $judge $step $trials] {
-            dict set brackets $point [halved $bracket $works]
+        dict set searches $point $search
+    }
+    set round 0
+    while 1 {
+        set trials {}
+        set probes {}
+        dict for {point search} $searches {
+            set index [next_index $search $cells]
+            if {$index eq ""} continue
+            lappend trials [list $point [grid_value [dict get $brackets $point] $cells $index]]
+            lappend probes $point $index
+        }
+        if {![llength $trials]} break
+        incr round
+        foreach {point index} $probes verdict [judged $judge $round $trials] {
+            dict with searches $point {
+                if {$seed ne "" && $index != $seed && ($fails == 0 || $works == $cells)} {
+                    set stride [expr {2 * $stride}]
+                }
+                if {$verdict} {set works $index} else {set fails $index}
+            }
         }
     }
 
     # ends of unproved points
     set trials {}
-    dict for {point bracket} $brackets {
-        lassign [dict get $original $point] low high
-        if {[lindex $bracket 0] == $low || [lindex $bracket 1] == $high} {
+    dict for {point search} $searches {
+        if {[dict get $search fails] == 0 || [dict get $search works] == $cells} {
+            lassign [dict get $brackets $point] low high
             lappend trials [list $point $low] [list $point $high]
         }
     }
@@ -117,13 +147,52 @@ proc char::bisect {brackets steps judge} {
             if {$low_works} {error "$where works at $low s and fails at $high s, the wrong way round"}
         }
     }
-    return [dict map {point bracket} $brackets {lindex $bracket 1}]
+    return [dict map {point search} $searches {
+        grid_value [dict get $brackets $point] $cells [dict get $search works]
+    }]
 }
 
-proc char::halved {bracket works} {
+# the bracket's end when index is 0 or cells, else the middle that a
+# bisection's halvings reach at that index, to the last bit
+proc char::grid_value {bracket cells index} {
     lassign $bracket low high
-    set middle [expr {($low + $high) / 2.0}]
-    return [expr {$works ? [list $low $middle] : [list $middle $high]}]
+    if {$index == 0} {return $low}
+    if {$index == $cells} {return $high}
+    set low_index 0
+    set high_index $cells
+    while 1 {
+        set middle_index [expr {($low_index + $high_index) / 2}]
+        set middle [expr {($low + $high) / 2.0}]
+        if {$index == $middle_index} {return $middle}
+        if {$index < $middle_index} {
+            lassign [list $low $middle $low_index $middle_index] low high low_index high_index
+        } else {
+            lassign [list $middle $high $middle_index $high_index] low high low_index high_index
+        }
+    }
+}
+
+# the cell a seed's limit ends, kept off the bracket's ends, which only
+# the run of the ends tries
+proc char::seed_index {bracket cells seed} {
+    lassign $bracket low high
+    if {![string is double -strict $seed]} {error "the seed \"$seed\" is no number"}
+    set index [expr {round(($seed - $low) / ($high - $low) * $cells)}]
+    return [expr {min($cells - 1, max(1, $index))}]
+}
+
+# A search with a seed tries the seed first, then walks away from the end
+# it has tried until it has tried both sides; any other search halves what
+# is left. It ends when the working and the failing index are neighbours.
+proc char::next_index {search cells} {
+    dict with search {}
+    if {$works - $fails <= 1} {return ""}
+    if {$seed ne ""} {
+        if {$fails == 0 && $works == $cells} {return $seed}
+        if {$fails == 0} {return [expr {max(1, $works - $stride)}]}
+        if {$works == $cells} {return [expr {min($cells - 1, $fails + $stride)}]}
+    }
+    return [expr {($fails + $works) / 2}]
 }
 
 proc char::judged {judge step trials} {
@@ -226,6 +295,88 @@ proc char::race_verdict {setup text run start share} {
     return [stored [dict get $values rest] [dict get $values least] $share]
 }
 
+# SEEDS
+# The committed Liberty of the corner holds each point's limit from the
+# run that wrote it; that limit starts the point's search. It sets how
+# many runs the search takes, not the limit it finds, so the
+# characterisation does not depend on the file. A corner without the
+# file, a cell or arc not in it, or a table of other slews gives no seeds,
+# and the points are bisected; a file that is there but unreadable fails.
+# A pulse table holds the widest limit of the values, which seeds each.
+proc char::constraint_seeds {setup arc points} {
+    variable constraint_slews
+    variable seed_notes
+    lassign $arc timing_type related pin
+    set kind [lindex [constraint_kind $timing_type] 0]
+    set cell [dict get $setup cell]
+    set found {}
+    set missing {}
+    foreach path [dict get $setup corner lib] {
+        if {![file isfile $path]} {
+            lappend missing $path
+            continue
+        }
+        foreach group [liberty_children [committed_liberty $path] cell] {
+            if {[lindex [dict get $group arguments] 0] ne $cell} continue
+            foreach pin_group [liberty_children $group pin] {
+                if {[lindex [dict get $pin_group arguments] 0] ne $pin} continue
+                foreach timing [liberty_children $pin_group timing] {
+                    if {[liberty_attribute $timing timing_type] eq $timing_type
+                        && [liberty_attribute $timing related_pin] eq $related} {
+                        lappend found $path $timing
+                    }
+                }
+            }
+        }
+    }
+    set what "$timing_type of $pin against $related"
+    if {[llength $found] != 2} {
+        set count [expr {[llength $found] / 2}]
+        set where [expr {[llength $missing] ? "the committed Liberty, with [join $missing {, }] missing" : "the committed Liberty"}]
+        lappend seed_notes "$what: [expr {$count ? "$count timing groups" : "no timing group"}] in $where, so bisected"
+        return {}
+    }
+    lassign $found path timing
+    set tables {}
+    foreach table [dict get $timing groups] {
+        dict set tables [dict get $table kind] [liberty_table $table]
+    }
+    set seeds {}
+    dict for {point bracket} $points {
+        if {$kind eq "pulse"} {
+            lassign $point value slew
+            set names [lsearch -all -inline -glob [dict keys $tables] *_constraint]
+            if {[llength $names] != 1} {error "$path: $what has [llength $names] tables"}
+            set table [dict get $tables [lindex $names 0]]
+            set row 0
+            set column [lsearch -exact -real [dict get $table index_1] $slew]
+            set slews "[join [dict get $table index_1] {, }] ns"
+        } else {
+            lassign $point edge data_slew clock_slew
+            if {![dict exists $tables ${edge}_constraint]} {error "$path: $what has no ${edge}_constraint table"}
+            set table [dict get $tables ${edge}_constraint]
+            set row [lsearch -exact -real [dict get $table index_1] $data_slew]
+            set column [lsearch -exact -real [dict get $table index_2] $clock_slew]
+            set slews "[join [dict get $table index_1] {, }] by [join [dict get $table index_2] {, }] ns"
+        }
+        if {$row < 0 || $column < 0} {
+            lappend seed_notes "$what: the committed Liberty's table is of slews $slews, not [join $constraint_slews {, }] ns, so bisected"
+            return {}
+        }
+        dict set seeds $point [expr {[lindex [dict get $table rows] $row $column] * [unit time]}]
+    }
+    lappend seed_notes "$what: seeded from $path"
+    return $seeds
+}
+
+proc char::committed_liberty {path} {
+    variable committed
+    if {![dict exists $committed $path]} {
+        dict set committed $path [read_liberty $path]
+    }
+    return [dict get $committed $path]
+}
+
 # TABLES
 # A pulse must serve for storing either value.
 proc char::widest {limits values slew} {
@@ -261,7 +412,8 @@ proc char::constraint_tables {setup arc folder} {
             }
         }
     }
-    if {[catch {bisect $points $bisection_steps [list char::race_run $setup $arc $folder]} limits]} {
+    set seeds [constraint_seeds $setup $arc $points]
+    if {[catch {bisect $points $bisection_steps [list char::race_run $setup $arc $folder] $seeds} limits]} {
         error "$timing_type of $pin against $related: $limits"
     }
 

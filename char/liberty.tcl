@@ -95,7 +95,8 @@ proc char::criterion_text {setup kinds} {
         append text [expr {$after > 0 ? " from $after ps after $enable closes the latch" : " from the edge of $enable that closes the latch"}]
         lappend clauses "$text to the end of the run"
     }
-    return "    /* [join $clauses {; }]; each the working end of a bisection in $bisection_steps steps */"
+    set cells [expr {2 ** $bisection_steps}]
+    return "    /* [join $clauses {; }]; each the working end of the part in $cells of its bracket where the latch starts to work */"
 }
 
 # results holds capacitance {pin farads}, leakage {when watts} and timing
