@@ -22,7 +22,7 @@ BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
 reversed = $(if $(1),$(call reversed,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
-BENCHES := bias buffer latch latch_p latch_r_sleep latch_p_sleep rail divider standby wake wake_p row
+BENCHES := bias buffer latch latch_p latch_r_sleep latch_p_sleep rail divider standby wake wake_p row wirecap loads
 
 # study layouts, signed off by the matching configuration only
 STUDY_CELLS := cml_dlatch_r_aabb
@@ -168,6 +168,13 @@ build/benches/layout/%.done: benches/%.sp $(wildcard benches/*.inc) $(EXTRACTED)
 build/benches/layout/%.done: benches/%.tcl $(EXTRACTED) $(LIBRARY) build/template.spice
 	$(call simulate,)
 
+# a bench that is a study script, which reads the layouts as well
+build/benches/layout/%.done: study/%.tcl $(EXTRACTED) $(GDS) $(LIBRARY)
+	$(call simulate,)
+
+# the load study reads its netlist with the gradient study's reader
+build/benches/layout/loads.done: study/gradient.tcl benches/runs.tcl
+
 # the wake-up bench of the PMOS-load sleep latch
 build/benches/layout/wake_p.done: build/benches/layout/%.done: benches/wake.tcl $(EXTRACTED) $(LIBRARY) build/template.spice
 	$(call simulate,)
@@ -201,6 +208,10 @@ report: install $(BENCH_RUNS) build/benches/matching/gradient.done build/block/c
 	    "\`signoff sim $(LIBRARY) standby\` $(RUN_TEXT)"
 	tclsh report/matching.tcl doc/report.md build/benches/matching \
 	    "\`signoff sim $(MATCHING) gradient\` $(RUN_TEXT)"
+	tclsh report/wirecap.tcl doc/report.md build/benches/layout $(LIBRARY) \
+	    "\`signoff sim $(LIBRARY) wirecap\` $(RUN_TEXT)"
+	tclsh report/loads.tcl doc/report.md build/benches/layout \
+	    "\`signoff sim $(LIBRARY) loads\` $(RUN_TEXT)"
 
 # CORNERS BEYOND CI
 # The command exits 1 when a row fails that signoff/pending does not list;
@@ -258,7 +269,7 @@ checks:
 TESTS := tests/count.test tests/template.test tests/report.test tests/study.test \
     tests/char.test tests/figures.test tests/independent.test tests/divider.test \
     tests/standby.test tests/wake.test tests/row.test tests/centroid.test tests/gradient.test \
-    tests/abutment.test tests/block.test tests/clockpath.test
+    tests/abutment.test tests/block.test tests/clockpath.test tests/wirecap.test tests/loads.test
 
 # Each test file and the independent bench run as jobs of their own, so
 # that make -j spreads them over the cores; each leaves its output and its

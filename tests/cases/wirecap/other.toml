@@ -1,0 +1,5 @@
+[[spec]]
+name = "other_ratio"
+figure = "wirecap.worst_ratio"
+min = 0.7
+max = 1.3
