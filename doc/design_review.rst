@@ -49,12 +49,12 @@ First review
      - Full setup and hold tables would take 52 minutes on 2 cores.
      - high
      - One deck per table holds every point as its own copy; 2 by 2 constraint tables; six bisection steps.
-     - char/ builds one deck per table and finds setup, hold and pulse width in six bisection steps: 29 runs and about 454 s of CPU per corner for the latch, 38 runs and 520 s for the library. A clean-clone CI took 832 s on 2 cores (doc/budget.md).
+     - char/ builds one deck per table and finds setup, hold and pulse width in six bisection steps: 29 runs and about 454 s of CPU per corner for the latch, 38 runs and 520 s for the library. A clean-clone CI took 832 s on 2 cores (doc/budget.md). Since then each point is a run of its own, and each search starts from the limit of the committed Liberty, which takes a latch from 159 to 79 runs per corner for the same tables.
    * - 8
      - An area-only wire-capacitance estimate is 5 to 20 times low and cannot catch a factor of 2.
      - medium
      - The estimate adds the perimeter terms of Metal1 and Metal2, judged within 30%.
-     - study/wirecap.tcl, step 7 (pending: plan:check:wirecap).
+     - study/wirecap.tcl (wirecap bench and row wirecap_ratio; tests/wirecap.test holds a net doubled and halved). Every one of the twelve output and tail nets lies 1.54 to 2.08 times its estimate, because the estimate has no term for coupling to the neighbouring nets of the dense latches. The row is open in signoff/pending (abba_latch:spec:wirecap_ratio), and doc/report.md notes that at this ratio the row does not guard the extraction against a factor of 2.
    * - 9
      - Doubling the output wire moves CLK to Q by about 2.5%, inside one band over both corners.
      - medium
@@ -64,7 +64,7 @@ First review
      - Both planned LVS faults sit at netgen's 1% edge.
      - low
      - The length patch is sized from the clean extracted length; the swap is caught by the port-order item.
-     - ``ports`` is set for every cell now; the faults come in step 7 (pending).
+     - Faults load_past_lvs_tolerance (one load of cml_dlatch_r drawn 6.57 um against 6.5 um) and d_swap_subcircuit_line (D and D_b swapped in the symbol's pin list) both fail lvs of cml_dlatch_r, the second by its port-order item. Each was run by hand before it was listed, and a 6.56 um load still matched (doc/report.md, Loads).
    * - 11
      - cml_div2 has no start state.
      - medium

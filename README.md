@@ -30,9 +30,11 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 
 `make -j` spreads layouts, extractions and characterisation over the cores. Every step writes under build/.
 
+Characterisation starts each setup, hold and pulse width search from the limit that the committed Liberty of its corner holds, and tries the neighbouring grid points until it has a working and a failing one. Where the verdicts rise once along the bracket, the limit it finds does not depend on that start, which only sets how many runs it takes. A cell or table that the committed Liberty lacks is bisected.
+
 ## Sign-off
 
-The project is signed off with the `signoff` command (version 1.6c on this machine), which the project needs but does not contain. It judges DRC, LVS, extraction, LEF, originality, the Verilog and Liberty models against ngspice, the specification rows of signoff/abba_latch.toml and the rebuilt views. signoff/matching.toml signs off the study layout cml_dlatch_r_aabb beside cml_dlatch_r (DRC, LVS, extraction) and holds the gradient rows of the matching study. signoff/block.toml signs off the routed block cml_clockpath against its schematic xschem/cml_clockpath.sch (DRC, LVS, extraction, and the block bench's divide, wake-up and supply rows) and cml_row (DRC, LVS, extraction), the array that layout/cml_row.py writes from the library's cell list with every ordered pair of cells side by side, each cell beside its mirror image, in a row and in a flipped row on its VDD rail; tests/abutment.test fails when a library cell or pair is missing from it. The `[routed]` entry of signoff/abba_latch.toml names the routed block's database and GDS, on which the command runs the kit's DRC and LVS. That check judges only the cells the block uses, so tests/block.test fails when a library cell is missing from block/cml_clockpath.v. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
+The project is signed off with the `signoff` command (version 1.6c on this machine), which the project needs but does not contain. It judges DRC, LVS, extraction, LEF, originality, the Verilog and Liberty models against ngspice, the specification rows of signoff/abba_latch.toml and the rebuilt views. The load and wire-capacitance studies (study/loads.tcl and study/wirecap.tcl) run as benches of that configuration, with their rows loads_hand and wirecap_ratio. signoff/matching.toml signs off the study layout cml_dlatch_r_aabb beside cml_dlatch_r (DRC, LVS, extraction) and holds the gradient rows of the matching study. signoff/block.toml signs off the routed block cml_clockpath against its schematic xschem/cml_clockpath.sch (DRC, LVS, extraction, and the block bench's divide, wake-up and supply rows) and cml_row (DRC, LVS, extraction), the array that layout/cml_row.py writes from the library's cell list with every ordered pair of cells side by side, each cell beside its mirror image, in a row and in a flipped row on its VDD rail; tests/abutment.test fails when a library cell or pair is missing from it. The `[routed]` entry of signoff/abba_latch.toml names the routed block's database and GDS, on which the command runs the kit's DRC and LVS. That check judges only the cells the block uses, so tests/block.test fails when a library cell is missing from block/cml_clockpath.v. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
 
 The locked part of the specification (kinds, kit, corners and the acceptance rows) is in signoff/abba_latch.limits.toml and signoff/matching.limits.toml. They are copies of the specification's lock and are never edited. The lock holds no limits for signoff/block.toml, whose kind, kit and corners are the project's own.
 

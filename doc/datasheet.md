@@ -88,6 +88,44 @@ The state is lost in standby and is undefined after STBY falls until the first t
 
 Timing and capacitance tables for every cell are in lib/abba_latch_tt.lib and lib/abba_latch_ss.lib, characterised on the extracted netlists at 50% of each pin's own levels. Every input is driven with the normalised output edge of the extracted cml_buf_x1 (signoff/edge.toml, written by `make edge`), stretched to each table's 20% to 80% transition, because a real CML edge passes 50% early and then settles slowly. The sign-off command re-simulates the arcs with the same edge.
 
+## CLK-to-Q bands
+
+Each latch's CLK-to-Q row holds a band at each CI corner, which the latch benches measure with Q falling, a 30 ps clock ramp and one cml_buf_x1 on Q. A band is the clean delay widened on each side by two terms, and rounded outward to 0.1 ps:
+
+- the wire term, the delay change that the wire-capacitance rule's window allows, taken as 30% more or less extracted wire capacitance on Q and Q_b at the measured sensitivities,
+- 0.01 ps of numerical scatter.
+
+At ss the band spans the clean delays at -40 C and 125 C, and the larger wire term of the two widens both ends.
+
+The wire term is 0.3 (S_Q C_Q + S_Qb C_Qb + S_QQb C_QQb). C_Q and C_Qb are the wire capacitors from Q or Q_b to every net but the other output, and C_QQb the capacitors between them, all from the netlist of `signoff extract`. S_Q, S_Qb and S_QQb are the sensitivities of CLK to Q to a capacitor added from Q to VSS, from Q_b to VSS, or between Q and Q_b (2 fF, 2 fF and 1 fF). A capacitor between the outputs counts about twice, since both ends swing in opposite directions.
+
+| Latch | C_Q, C_Qb, C_QQb (fF) | Corner | Clean CLK to Q (ps) | S_Q, S_Qb, S_QQb (ps/fF) | Wire term (ps) | Band (ps) |
+|---|---|---|---|---|---|---|
+| cml_dlatch_r | 3.86, 4.24, 1.70 | tt | 85.94 | 0.64, 0.58, 2.51 | 2.76 | 83.1 to 88.8 |
+| | | ss, -40 C and 125 C | 91.56, 90.52 | 0.70, 0.63, 2.75 and 0.70, 0.64, 2.75 | 3.01, 3.02 | 87.4 to 94.6 |
+| cml_dlatch_r_sleep | 4.03, 4.88, 1.76 | tt | 86.59 | 0.64, 0.57, 2.48 | 2.90 | 83.6 to 89.6 |
+| | | ss, -40 C and 125 C | 92.21, 91.30 | 0.70, 0.61, 2.71 and 0.69, 0.62, 2.71 | 3.16, 3.18 | 88.1 to 95.4 |
+| cml_dlatch_p | 6.23, 5.91, 1.68 | tt | 87.10 | 0.38, 0.89, 2.39 | 3.48 | 83.6 to 90.6 |
+| | | ss, -40 C and 125 C | 93.81, 92.87 | 0.38, 1.05, 2.66 and 0.42, 0.94, 2.62 | 3.91, 3.77 | 88.9 to 97.8 |
+| cml_dlatch_p_sleep | 6.40, 6.56, 1.74 | tt | 87.74 | 0.38, 0.86, 2.36 | 3.66 | 84.0 to 91.5 |
+| | | ss, -40 C and 125 C | 94.54, 93.46 | 0.39, 1.02, 2.63 and 0.42, 0.92, 2.59 | 4.12, 3.97 | 89.3 to 98.7 |
+
+The clean delays are those of `signoff sim signoff/abba_latch.toml latch latch_r_sleep latch_p latch_p_sleep` on tree f5ab41a-dirty, 2026-12-21. The sensitivities come from copies of the same decks with the added capacitor, run with `signoff sim` at the same corners in a worktree of tree f3a372d, whose layouts are those of f5ab41a. The PMOS-load latches are two to three times as sensitive on Q_b, which rises while Q falls, as on Q.
+
+Two checks stand behind the figures. With equal capacitors of 0.5, 1, 2 and 4 fF on both outputs of cml_dlatch_r at tt, CLK to Q rose by 1.240 ps/fF each time, so the sensitivities are linear over the range used. The scatter of the bench is small. For cml_dlatch_r, shifting the clock edges by 0.13 to 3.1 ps left CLK to Q unchanged to 0.001 ps, and a time step of 0.25 ps in place of 1 ps moved it by at most 0.005 ps at tt and at ss.
+
+### The doubled output wire
+
+The fault output_wire_doubled makes the Metal2 drain bus that carries each output from the track and hold drains to its link double back on itself. In cml_dlatch_r the wire of Q grows from 10.35 um to 20.69 um and that of Q_b from 12.33 um to 24.65 um. The extracted netlist then has 1.15 fF more on Q and 0.73 fF more on Q_b, of which 0.60 fF lies between the two. The area and perimeter estimate of the added Metal2 is 0.74 fF on Q and 0.89 fF on Q_b, 1.63 fF together against 1.88 fF, the sum of the two nets' extracted changes.
+
+| Corner | Clean (ps) | Doubled wire (ps) | Band (ps) |
+|---|---|---|---|
+| tt | 85.94 | 87.88 | 83.1 to 88.8 |
+| ss, -40 C | 91.56 | 93.68 | 87.4 to 94.6 |
+| ss, 125 C | 90.52 | 92.64 | 87.4 to 94.6 |
+
+The figures come from `signoff sim signoff/abba_latch.toml latch` on tree f3a372d with the patch applied, 2026-12-21. The sensitivities predict 1.93 ps at tt from the extracted change, against 1.94 ps simulated. The doubled wire moves the delay by less than the wire term, because it adds less than 30% to each output's wire, so the fault stays inside every band. It stands in signoff/pending as a miss, and the bands are not narrowed to catch it.
+
 ## Placing and routing with OpenROAD
 
 The cells are LEF blocks, and OpenROAD places and routes them in rows. The block cml_clockpath (block/cml_clockpath.v) is a divide-by-4 clock path that uses every cell: a cml_buf_x1 takes IN and IN_b, two divide-by-2 stages follow (cml_dlatch_r_sleep with cml_dlatch_r, then cml_dlatch_p_sleep with cml_dlatch_p, each slave's outputs crossed back into its master), and a second cml_buf_x1 drives OUT and OUT_b. One cml_bias serves it. `make block` runs block/flow.tcl and writes build/block/, and the routed check of `signoff run signoff/abba_latch.toml` runs the kit's DRC and LVS on its GDS. A designer who places these cells must do what the flow does:
