@@ -29,7 +29,7 @@ STUDY_CELLS := cml_dlatch_r_aabb
 STUDY_VIEWS := $(STUDY_CELLS:%=build/netlist/%.spice) $(STUDY_CELLS:%=build/gds/%.gds) \
     $(STUDY_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views block install report corners edge montecarlo test checks unit test-files signoff adopt clean
+.PHONY: all views block install report corners edge montecarlo bands test checks unit test-files signoff adopt clean
 
 # BUILD AND INSTALL
 all: views install report
@@ -237,6 +237,33 @@ montecarlo: build/extracted/cml_dlatch_r.spice build/extracted/cml_bias.spice bu
 	tclsh report/montecarlo.tcl doc/report.md build/montecarlo/montecarlo.log \
 	    "\`make montecarlo\` $(RUN_TEXT)"
 
+# CLK-TO-Q BANDS
+# Out of CI, about six minutes on 2 cores: CLK to Q of every latch with a
+# capacitor added on Q, on Q_b or between them, at the temperatures of
+# the CI rows, and of cml_dlatch_r with equal capacitors on both outputs.
+# study/bands.tcl rewrites the band table of the datasheet, and fails
+# when a band differs from the limits of its row.
+BAND_BENCHES := probe_r probe_r_sleep probe_p probe_p_sleep
+BAND_TEMPS := tt:27 ss:-40,125
+BAND_PROBES := clean cq=2f cqb=2f cqq=1f
+BAND_LINEAR := 0.5f,1f,2f,4f
+
+bands: $(EXTRACTED) benches/bands.toml benches/latch.inc benches/probe.inc $(BAND_BENCHES:%=benches/%.sp) $(LIBRARY)
+	@rm -rf build/bands && mkdir -p build/bands
+	@for point in $(BAND_TEMPS); do corner=$${point%%:*}; temps=$${point#*:}; \
+	    for probe in $(BAND_PROBES); do \
+	        at="--at temp=$$temps"; test $$probe = clean || at="$$at --at $$probe"; \
+	        folder=build/bands/$$corner.$${probe%%=*}; \
+	        echo "signoff sim benches/bands.toml $(BAND_BENCHES) --corner $$corner $$at -j 2"; \
+	        signoff sim benches/bands.toml $(BAND_BENCHES) --corner $$corner $$at -j 2 --out $$folder > $$folder.txt 2>&1 || \
+	            { tail -5 $$folder.txt; exit 1; }; \
+	    done; \
+	done
+	signoff sim benches/bands.toml probe_r --corner tt --at temp=27 --at cboth=$(BAND_LINEAR) -j 2 \
+	    --out build/bands/tt.cboth > build/bands/tt.cboth.txt 2>&1 || { tail -5 build/bands/tt.cboth.txt; exit 1; }
+	tclsh study/bands.tcl doc/datasheet.md $(LIBRARY) build/bands \
+	    "\`make bands\` $(RUN_TEXT)"
+
 # CHARACTERISATION
 CHAR := $(filter-out char/edge.tcl,$(wildcard char/*.tcl)) $(LIBRARY) signoff/edge.toml signoff/abba_latch.limits.toml
 
@@ -269,7 +296,7 @@ checks:
 TESTS := tests/count.test tests/template.test tests/report.test tests/study.test \
     tests/char.test tests/figures.test tests/independent.test tests/divider.test \
     tests/standby.test tests/wake.test tests/row.test tests/centroid.test tests/gradient.test \
-    tests/abutment.test tests/block.test tests/clockpath.test tests/wirecap.test tests/loads.test
+    tests/abutment.test tests/block.test tests/clockpath.test tests/wirecap.test tests/loads.test tests/bands.test
 
 # Each test file and the independent bench run as jobs of their own, so
 # that make -j spreads them over the cores; each leaves its output and its

@@ -59,7 +59,7 @@ First review
      - Doubling the output wire moves CLK to Q by about 2.5%, inside one band over both corners.
      - medium
      - A band per corner; a fault that stays inside its band is a listed miss.
-     - Delay band rows and the output-wire fault, step 7 (pending: plan:row:delay_band).
+     - Each CLK-to-Q row has a band per CI corner: the clean delay widened by the change that 30% more or less extracted wire capacitance on Q and Q_b makes at the measured sensitivities (doc/datasheet.md, CLK-to-Q bands). The fault output_wire_doubled moves cml_dlatch_r from 85.94 to 87.88 ps at tt, inside its band of 83.1 to 88.8 ps, and likewise at ss, so it is a listed miss (abba_latch:faults:output_wire_doubled).
    * - 10
      - Both planned LVS faults sit at netgen's 1% edge.
      - low

@@ -27,6 +27,7 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 | `make edge` | takes the input edge of characterisation again from the extracted cml_buf_x1 and rewrites signoff/edge.toml (committed, so a build does not run it) |
 | `make corners` | runs every bench and spec row at the corners beyond CI (benches/corners.toml, through `signoff run --only spec`) and regenerates doc/corners.md |
 | `make montecarlo` | simulates the random offset of cml_dlatch_r's track pair with the kit's mismatch models at tt, 200 samples in 20 ngspice runs at fixed seeds (study/montecarlo.tcl, about four minutes), and regenerates its table in doc/report.md; CI does not run it |
+| `make bands` | simulates CLK to Q of every latch with a capacitor added on Q, on Q_b or between them at tt and ss (benches/bands.toml, 52 runs in about six minutes on 2 cores), regenerates the band table in doc/datasheet.md with study/bands.tcl, and fails when a band differs from its row in signoff/abba_latch.toml; CI does not run it |
 
 `make -j` spreads layouts, extractions and characterisation over the cores. Every step writes under build/.
 
