@@ -74,7 +74,7 @@ Q follows D while CLK is high and holds while CLK is low. The tail (ten mirror u
 
 cml_dlatch_p is cml_dlatch_r with PMOS loads in triode in place of the rppd loads, drawn by the same generator, so the load type is the only difference. Each load is one sg13_lv_pmos of ten 0.4/0.13 um fingers whose gates sit on VBP, and both loads share one n-well inside an n+ ring tied to VDD. cml_bias sets VBP so that the loads drop the rppd swing, and the swing of cml_dlatch_p follows the rppd corner as that of cml_dlatch_r does. Near the edge of saturation a PMOS load has a higher incremental resistance than the rppd on its low side, so the low level settles with a longer tail (about 0.6 ns at 40 fF at ss, five times the rppd load's), which the characterisation runs allow for.
 
-The ss corner uses wcs resistors, so both latches swing most there. The least swing of cml_dlatch_p is 318 mV at ff (-40 C) and that of cml_dlatch_r 319 mV at tt_rlow, both from `signoff run benches/corners.toml --only spec` (`make corners`) on tree aa37e86, whose figures at every corner are in doc/corners.md. The same run holds standby_ratio_r at every corner, at 27 C and 125 C, with its least margin at ff and 125 C (0.0094 against 0.01).
+The ss corner uses wcs resistors, so both latches swing most there. The least swing of cml_dlatch_p is 318 mV at ff (-40 C) and that of cml_dlatch_r 319 mV at tt_rlow, both from `signoff run benches/corners.toml --only spec` (`make corners`) on tree 07ca0db, whose figures at every corner are in doc/corners.md. The same run holds standby_ratio_r and standby_ratio_p at every corner, at 27 C and 125 C, each with its least margin at ff and 125 C (0.0094 against 0.01).
 
 ## cml_dlatch_r_sleep and cml_dlatch_p_sleep
 
