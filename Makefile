@@ -296,7 +296,7 @@ checks:
 TESTS := tests/count.test tests/template.test tests/report.test tests/study.test \
     tests/char.test tests/figures.test tests/independent.test tests/divider.test \
     tests/standby.test tests/wake.test tests/row.test tests/centroid.test tests/gradient.test \
-    tests/abutment.test tests/block.test tests/clockpath.test tests/wirecap.test tests/loads.test tests/bands.test
+    tests/abutment.test tests/block.test tests/clockpath.test tests/wirecap.test tests/loads.test tests/bands.test tests/latch_runs.test
 
 # Each test file and the independent bench run as jobs of their own, so
 # that make -j spreads them over the cores; each leaves its output and its

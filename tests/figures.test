@@ -1,23 +1,10 @@
 package require tcltest
-package require json
 namespace import ::tcltest::*
 configure -singleproc 1
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root report figures.tcl]
-set config signoff/abba_latch.toml
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set scratch [file join $root build tests figures]
-file delete -force $scratch
-file mkdir $scratch
-cd $root
-set ::env(PDK) ihp-sg13g2
-
-# COMPARISON
-proc agree {measured expected tolerance} {
-    if {$expected == 0} {error "nothing to compare with"}
-    return [expr {abs($measured - $expected) / abs($expected) <= $tolerance}]
-}
+source [file join $root tests lib figures.tcl]
 
 test agree-inside {just inside the tolerance} -body {
     list [agree 104.99 100 0.05] [agree 95.01 100 0.05]
@@ -31,44 +18,7 @@ test agree-zero {a zero hand value is no comparison} -body {
     agree 1 0 0.05
 } -returnCodes error -result {nothing to compare with}
 
-# RUNS
-# The bench runs that make leaves under build/benches, from the extracted
-# netlists (layout) and from the schematics; reruns work on copies.
-proc bench {name {netlist layout}} {
-    set source [file join $::root build benches $netlist $name]
-    set wheres [lsort [glob -nocomplain -tails -type d -directory $source *]]
-    if {[llength $wheres] == 0} {error "$name: no $netlist runs in $source"}
-    set runs [dict create]
-    foreach where $wheres {
-        dict set runs $where [figures::read_log [file join $source $where run.log]]
-        if {$netlist eq "layout"} {
-            file mkdir [file join $::scratch $name]
-            file copy [file join $source $where] [file join $::scratch $name $where]
-        }
-    }
-    return $runs
-}
-
-proc value {runs corner name} {
-    return [figures::get [dict get $runs $corner] $name $corner]
-}
-
-set bias [bench bias]
-set buffer [bench buffer]
-set rail [bench rail]
-set latch [bench latch]
-set latch_p [bench latch_p]
-set bias_schematic [bench bias schematic]
-set buffer_schematic [bench buffer schematic]
-
 # KIT AND DESIGN VALUES
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc sheet_resistance {where} {
     set corner [lindex [split $where _] 0]
     set limits [json::json2dict [exec python3 -c {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))} signoff/abba_latch.limits.toml]]
@@ -204,26 +154,6 @@ test schematic-vbn {VBN, IREF headroom and tail VDS from the schematic netlists}
     set result
 } -result {1 1 1 1 1 1}
 
-# Runs a copy of a bench's deck with a new control block in its own folder.
-proc rerun {bench corner control} {
-    set folder [file join $::scratch $bench $corner]
-    set deck [read_file [file join $folder run.sp]]
-    if {![regexp -indices {\n\.control\n.*?\n\.endc\n} $deck span]} {error "$bench: no control block"}
-    set deck [string replace $deck [lindex $span 0] [lindex $span 1] "\n.control\nset num_threads=1\n$control\n.endc\n"]
-    set handle [open [file join $folder second.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b second.sp 2>@1} log]
-    cd $here
-    set handle [open [file join $folder second.log] w]
-    puts $handle $log
-    close $handle
-    if {$code} {error "$bench $corner: ngspice failed: [string range $log end-300 end]"}
-    return $folder
-}
-
 # A lumped VSS lift on the reference cell, equal to the rail's rise,
 # loses about the tail current the rail bench reports for the middle cell.
 test rail-drop-lumped {tail drop against a lumped VSS lift} -body {
@@ -245,27 +175,6 @@ test rail-drop-lumped {tail drop against a lumped VSS lift} -body {
     set result
 } -result {1 1}
 
-# Crossings of the differential input and output, read from wrdata with
-# this test's own interpolation.
-proc crossings {path column_p column_n} {
-    set times {}
-    set previous {}
-    foreach line [split [read_file $path] \n] {
-        if {[llength $line] < 8} continue
-        set time [lindex $line 0]
-        set difference [expr {[lindex $line $column_p] - [lindex $line $column_n]}]
-        if {$previous ne ""} {
-            lassign $previous last_time last_difference
-            if {($last_difference < 0) != ($difference < 0)} {
-                set at [expr {$last_time + ($time - $last_time) * double($last_difference) / ($last_difference - $difference)}]
-                lappend times [list $at [expr {$difference > 0 ? "rise" : "fall"}]]
-            }
-        }
-        set previous [list $time $difference]
-    }
-    return $times
-}
-
 test buffer-delay-wrdata {bench delays against crossings of a second run} -body {
     set result {}
     foreach corner {tt ss} {
@@ -283,75 +192,6 @@ test buffer-delay-wrdata {bench delays against crossings of a second run} -body 
     }
     set result
 } -result {1 1 1 1}
-
-# Latch figures from a second run's waveforms, sampled at the bench's own
-# times with this test's interpolation.
-proc sample {path column time} {
-    set previous {}
-    foreach line [split [read_file $path] \n] {
-        if {[llength $line] < 2} continue
-        set now [lindex $line 0]
-        set value [lindex $line $column]
-        if {$previous ne "" && $now >= $time} {
-            lassign $previous last_time last_value
-            return [expr {$last_value + ($value - $last_value) * double($time - $last_time) / ($now - $last_time)}]
-        }
-        set previous [list $now $value]
-    }
-    error "$path: no sample at $time"
-}
-
-proc bench_time {deck name} {
-    if {![regexp -line "^meas tran $name find \\S+ at=(\\S+)n\$" [read_file [file join $::root benches $deck]] -> time]} {
-        error "$deck: no time for $name"
-    }
-    return [expr {$time * 1e-9}]
-}
-
-test latch-wrdata {hold margin, tail and clock-pair VDS from a second run} -body {
-    set result {}
-    set track [bench_time latch.inc tracked]
-    set held [bench_time latch.inc held]
-    set hold [bench_time latch.inc tail_hold]
-    foreach bench {latch latch_p} {
-        set runs [set $bench]
-        foreach corner [dict keys $runs] {
-            set folder [rerun $bench $corner "tran 1p 5n\nwrdata waves.txt v(q) v(q_b) v(xdut.tail) v(xdut.ts) v(xdut.hs)"]
-            set file [file join $folder waves.txt]
-            set margin [expr {([sample $file 1 $held] - [sample $file 3 $held]) / ([sample $file 1 $track] - [sample $file 3 $track])}]
-            set tail_vds [expr {min([sample $file 5 $track], [sample $file 5 $hold])}]
-            set clock_vds [expr {min([sample $file 7 $track] - [sample $file 5 $track], [sample $file 9 $hold] - [sample $file 5 $hold])}]
-            lappend result [agree [value $runs $corner hold_margin] $margin 0.01] \
-                [agree [value $runs $corner tail_vds_v] $tail_vds 0.01] \
-                [agree [value $runs $corner clock_vds_v] $clock_vds 0.02]
-        }
-    }
-    set result
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
-
-# CLK opens the latch at 4 ns with D against the stored state, so Q falls.
-test clk-q-wrdata {CLK to Q against crossings of a second run} -body {
-    set result {}
-    foreach bench {latch latch_p} {
-        set runs [set $bench]
-        foreach corner [dict keys $runs] {
-            set folder [rerun $bench $corner "tran 1p 5n\nwrdata edges.txt v(clk) v(clk_b) v(q) v(q_b)"]
-            set file [file join $folder edges.txt]
-            set clock [lsearch -index 1 -inline [lmap crossing [crossings $file 1 3] {
-                if {[lindex $crossing 0] < 3.9e-9} continue
-                set crossing
-            }] rise]
-            set output [lsearch -index 1 -inline [lmap crossing [crossings $file 5 7] {
-                if {[lindex $crossing 0] < 3.9e-9} continue
-                set crossing
-            }] fall]
-            if {$clock eq "" || $output eq ""} {error "$bench $corner: no clock or output crossing after 3.9 ns"}
-            set delay [expr {([lindex $output 0] - [lindex $clock 0]) * 1e12}]
-            lappend result [expr {abs($delay - [value $runs $corner clk_q_ps]) <= 2.0}]
-        }
-    }
-    set result
-} -result {1 1 1 1 1 1}
 
 # The last time after the step that VBP lies more than the band from its
 # value at the end of the run, read from a second run's waveform.
