@@ -130,3 +130,48 @@ Against the run of 47aefb8 (3,173 s, without the block's own sign-off), the bloc
 
 A further run, of commit 80aaf5a (four test cases more in tests/char.test), under the same conditions passed in 2,636 s (43 min 56 s) with 580 passed, 0 failed: views 1,169 s, the three sign-off runs until 2,431 s, and the own tests 205 s. It is the only one of the four runs of this day under the 45 minutes. The spread of a few minutes between runs of nearly the same tree remains, so CI has no margin yet, and step 4 must find its saving.
 
+
+## Constraint searches from the committed limits
+
+The setup, hold and pulse width searches made 120 of a latch's 159 runs at each corner, six bisection steps for each of the 20 points. Each search now starts from the limit that the committed Liberty of its corner holds for that point. It tries that grid point and the one below it, and where the limit has not moved, these two runs prove it. A limit that has moved is found by trying grid points at strides of 1, 2, 4 and so on away from the start until one works and one fails, and then halving between them. A cell or table that the committed Liberty lacks is bisected as before. Where the verdicts rise once along the bracket, both searches end on the same grid point, and tests/char.test holds the seeded search to the bisection's limit for every start on the bracket and for limits at both ends and in between.
+
+| Cell | Runs per corner, bisected | Seeded | tt, bisected | tt, seeded | ss, bisected | ss, seeded |
+|---|---|---|---|---|---|---|
+| cml_bias | 2 | 2 | 2.7 s | 3.9 s | 3.3 s | 3.5 s |
+| cml_buf_x1 | 21 | 21 | 32.8 s | 45.5 s | 30.2 s | 41.6 s |
+| cml_dlatch_r | 159 | 79 | 338.1 s | 103.8 s | 351.8 s | 106.0 s |
+| cml_dlatch_p | 159 | 79 | 388.3 s | 127.2 s | 402.7 s | 128.1 s |
+| cml_dlatch_r_sleep | 159 | 79 | 345.1 s | 114.1 s | 349.5 s | 109.5 s |
+| cml_dlatch_p_sleep | 159 | 79 and 81 | 437.2 s | 162.4 s | 485.4 s | 169.0 s |
+
+Over both corners the library's characterisation went from 1,318 runs and 3,167 s of job time to 680 runs and 1,115 s. The bisected columns are the `make -j8 views` of tree f3a372d on 2026-12-21 (eight jobs on the eight cores). The seeded columns are `tclsh char/characterise.tcl` of every cell and corner on the changed tree, each job on one core of its own (`taskset -c`), twelve jobs on eight cores, on the same day; the buffer and the bias cell shared their cores with a latch job, which is why they took longer. The seeded runs gave every Liberty figure of the bisected runs to the last digit printed. Only the comment that says how a limit lies in its bracket changed. In cml_dlatch_p_sleep at ss one value of the pulse width lies a grid step below the other, while the Liberty holds only the wider, so its search takes two runs more.
+
+`make edge` took the input edge again from the extracted cml_buf_x1 (tree f3a372d-dirty, 31 s). The table is the same as the committed one to the last digit, so the Liberty files did not change by it.
+
+## CI with the seeded searches, the studies and the bands
+
+`.ci/run` on a fresh clone of commit 67fae4c, which has the seeded searches, both studies, the three faults and the bands (`taskset -c 0,1`, empty HOME, 2026-12-21, nothing else running on the machine), passed in 2,060 s (34 min 20 s) on 2 cores with 711 passed, 0 failed.
+
+| Part of `.ci/run` | 80aaf5a | 67fae4c |
+|---|---|---|
+| views and characterisation | 1,169 s | 555 s |
+| the three `signoff run`, side by side | 1,262 s | 1,293 s |
+| own tests | 205 s | 212 s |
+| whole | 2,636 s | 2,060 s |
+
+The views and characterisation took 614 s less. The sign-off runs took 31 s more, with the two studies and the three faults, and the own tests 7 s more, with three more test files. Against the run of 80aaf5a that is 576 s, or 9.6 minutes, less, short of the 15 minutes that step 4 asked for. The earlier runs of nearly the same tree took 2,909 to 3,173 s (3328801, 03fd4d1, 47aefb8), which would make the saving 14 to 19 minutes, but the run of 80aaf5a is the one just before this change. This machine is a virtual one, and the same ngspice deck takes from 1.35 to 2.0 s of CPU from one run to the next, so we compare the characterisation by its runs and job time above rather than by one CI run.
+
+A record of the idle time of both cores every 10 s showed them busy throughout the sign-off runs, except for about 90 s at their end, where one core waited for the library's last checks. In the own tests one core was idle for the last 90 s while tests/figures.test ran alone. That file took 200 s, of which 74 s and 70 s went to latch-wrdata and clk-q-wrdata, which reran the same latch decks with different wrdata columns. Since commit 30f58f2 both tests read one rerun of each deck in tests/latch_runs.test, a file of their own, and tests/figures.test keeps the other comparisons. On a quiet machine the two files took 44 s and 76 s, where figures.test took 250 s before.
+
+A run of commit 30f58f2, under the same conditions, passed in 2,379 s (39 min 39 s) with 711 passed, 0 failed: views 631 s, the sign-off runs until 2,205 s, and the own tests 174 s, where tests/latch_runs.test ended last. Its sign-off runs took 1,574 s against 1,293 s for the same checks in the run of 67fae4c, and its views 631 s against 555 s, so this machine's speed moved by up to a fifth between two runs an hour apart. Against the four quiet runs of the same day before the change (2,636 to 3,173 s), the two runs after it are 4 to 19 minutes shorter, by which pair is taken. The measured saving of the change itself is the job time of the characterisation above, 2,052 s, or about 17 minutes on 2 cores, and 70 s of CPU in the own tests. The 15 minutes of step 4 are not shown by the whole CI against the run just before, and signoff/pending lists that as plan:budget:ci_saving.
+
+| Study or fault | Time in `.ci/run` of 67fae4c |
+|---|---|
+| loads bench (study/loads.tcl), tt | 4 s |
+| wirecap bench (study/wirecap.tcl), tt | 8 s |
+| fault load_past_lvs_tolerance (GDS of cml_dlatch_r, lvs) | 5 s |
+| fault d_swap_subcircuit_line (netlist of cml_dlatch_r, lvs) | 4 s |
+| fault output_wire_doubled (GDS of cml_dlatch_r, extraction, latch bench at tt) | 14 s |
+| tests/loads.test, tests/wirecap.test, tests/bands.test | a few seconds each |
+
+These are the spans of their run folders, with the other checks running beside them. `make bands`, which is not in CI, took 6 min 17 s on 2 cores (52 ngspice runs). `make corners` took 412 s for its spec check on 8 cores.
