@@ -175,6 +175,9 @@ build/benches/layout/%.done: study/%.tcl $(EXTRACTED) $(GDS) $(LIBRARY)
 # the load study reads its netlist with the gradient study's reader
 build/benches/layout/loads.done: study/gradient.tcl benches/runs.tcl
 
+# the wire study extracts the layouts with the centroid study's Magic step
+build/benches/layout/wirecap.done: study/flatten.tcl
+
 # the wake-up bench of the PMOS-load sleep latch
 build/benches/layout/wake_p.done: build/benches/layout/%.done: benches/wake.tcl $(EXTRACTED) $(LIBRARY) build/template.spice
 	$(call simulate,)

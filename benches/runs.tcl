@@ -64,7 +64,8 @@ proc runs::read_waves {path columns} {
 }
 
 # RUNS
-proc runs::simulate {folder deck columns} {
+# the deck run in a folder of its own; returns its checked log
+proc runs::run_deck {folder deck} {
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder run.sp] w]
@@ -75,8 +76,14 @@ proc runs::simulate {folder deck columns} {
     set status [catch {exec ngspice -b run.sp >& run.log} message options]
     cd $here
     if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {error "ngspice did not run: $message"}
-    check_log [file join $folder run.log]
-    if {$status} {error "ngspice failed: $message; see [file join $folder run.log]"}
+    set log [file join $folder run.log]
+    check_log $log
+    if {$status} {error "ngspice failed: $message; see $log"}
+    return $log
+}
+
+proc runs::simulate {folder deck columns} {
+    run_deck $folder $deck
     return [read_waves [file join $folder waves.data] $columns]
 }
 

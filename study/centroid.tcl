@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] flatten.tcl]
+
 namespace eval centroid {
     variable limit_nm 5.0
     variable track_letters {D A D_b B}
@@ -85,55 +87,12 @@ proc centroid::read_mos {fields where model x y nanometres} {
 }
 
 # EXTRACTION
-# Magic extracts a flattened copy of the cell, so that every device line
-# carries the top cell's net names. A Tcl error ends Magic's script without
-# a status, so only the marker line and the .ext file show that it ran.
 proc centroid::extract {layout cell folder} {
     variable magicrc
     if {![file isfile $layout] || ![file readable $layout]} {fail "$layout: no such file"}
     if {![file readable $magicrc]} {fail "$magicrc: no Magic setup of the kit (is PDK_ROOT set?)"}
-    set layout [file normalize $layout]
-    if {[file extension $layout] eq ".mag"} {
-        if {![file exists [file join [file dirname $layout] $cell.mag]]} {fail "no cell $cell beside $layout"}
-        set reading [list [list addpath [file dirname $layout]]]
-    } else {
-        set reading [list [list gds read $layout] \
-            "if {\[cellname list exists [list $cell]\] eq \"0\"} {error [list "no cell $cell in $layout"]}"]
-    }
-    set flat ${cell}_flat
-    set steps [concat $reading [list [list load $cell] "select top cell" [list flatten $flat] [list load $flat] "extract all"]]
-    set folder [file normalize $folder]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder extract.tcl] w]
-    puts $handle "if {\[catch {"
-    foreach step $steps {puts $handle "    $step"}
-    puts $handle "} message\]} {puts \"centroid-magic: \$message\"} else {puts \"centroid-magic: extracted\"}"
-    puts $handle "quit -noprompt"
-    close $handle
-
-    # Magic writes its .ext files into the folder it runs in.
-    set log [file join $folder magic.log]
-    set here [pwd]
-    cd $folder
-    try {
-        set code [catch {exec magic -dnull -noconsole -rcfile $magicrc extract.tcl < /dev/null > $log 2>@1}]
-    } finally {
-        cd $here
-    }
-    set text ""
-    if {[file readable $log]} {
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-    }
-    set ext [file join $folder $flat.ext]
-    if {$code || ![regexp -line {^centroid-magic: extracted$} $text] || ![file exists $ext]} {
-        set reason "no marker line"
-        regexp -line {^centroid-magic: (.*)$} $text -> reason
-        fail "Magic did not extract $cell from $layout: $reason (see $log)"
-    }
-    return $ext
+    if {[catch {flatten::extract $magicrc $layout $cell $folder} result]} {fail $result}
+    return $result
 }
 
 # UNITS

@@ -280,18 +280,7 @@ proc loads::read_values {path count} {
 }
 
 proc loads::simulate {folder deck count} {
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder run.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp >& run.log} message options]
-    cd $here
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {error "ngspice did not run: $message"}
-    if {$status} {error "ngspice failed: $message; see [file join $folder run.log]"}
-    return [read_values [file join $folder run.log] $count]
+    return [read_values [runs::run_deck $folder $deck] $count]
 }
 
 # FIGURES

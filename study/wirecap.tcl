@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] flatten.tcl]
+
 namespace eval wirecap {
     variable cells {cml_dlatch_r cml_dlatch_p cml_dlatch_r_sleep cml_dlatch_p_sleep}
     variable nets {Q Q_b tail}
@@ -28,53 +30,13 @@ proc wirecap::read_text {path} {
 }
 
 # EXTRACTION
-# Magic extracts a flattened copy of the cell, so that the nodes carry
-# the top cell's labels. Coupling is left out, so that each node's own
-# capacitance is its area and perimeter capacitance to the substrate. A
-# Tcl error ends Magic's script without a status, so only the marker line
-# and the .ext file show that it ran.
+# Coupling is left out, so that each node's own capacitance is its area
+# and perimeter capacitance to the substrate.
 proc wirecap::extract {layout cell folder} {
     variable magicrc
     if {![file isfile $layout] || ![file readable $layout]} {error "no layout $layout"}
     if {![file readable $magicrc]} {error "$magicrc: no Magic setup of the kit (is PDK_ROOT set?)"}
-    set layout [file normalize $layout]
-    if {[file extension $layout] eq ".mag"} {
-        if {![file exists [file join [file dirname $layout] $cell.mag]]} {error "no cell $cell beside $layout"}
-        set reading [list [list addpath [file dirname $layout]]]
-    } else {
-        set reading [list [list gds read $layout] \
-            "if {\[cellname list exists [list $cell]\] eq \"0\"} {error [list "no cell $cell in $layout"]}"]
-    }
-    set flat ${cell}_flat
-    set steps [concat {"crashbackups stop" "drc off"} $reading \
-        [list [list load $cell] "select top cell" [list flatten $flat] [list load $flat] "extract do local" "extract no coupling" "extract all"]]
-    set folder [file normalize $folder]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder extract.tcl] w]
-    puts $handle "if {\[catch {"
-    foreach step $steps {puts $handle "    $step"}
-    puts $handle "} message\]} {puts \"wirecap-magic: \$message\"} else {puts \"wirecap-magic: extracted\"}"
-    puts $handle "quit -noprompt"
-    close $handle
-
-    set log [file join $folder magic.log]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec magic -dnull -noconsole -rcfile $magicrc extract.tcl < /dev/null > $log 2>@1}]
-    } finally {
-        cd $here
-    }
-    set text ""
-    if {[file readable $log]} {set text [read_text $log]}
-    set ext [file join $folder $flat.ext]
-    if {$status || ![regexp -line {^wirecap-magic: extracted$} $text] || ![file exists $ext]} {
-        set reason "no marker line"
-        regexp -line {^wirecap-magic: (.*)$} $text -> reason
-        error "Magic did not extract $cell from $layout: $reason (see $log)"
-    }
-    return $ext
+    return [flatten::extract $magicrc $layout $cell $folder {"extract do local" "extract no coupling"}]
 }
 
 # LAYOUT
@@ -322,7 +284,7 @@ proc wirecap::lines {rows} {
 
 # MAIN
 # The figures are printed whether or not every net lies within the
-# tolerance, since the spec row judges them. A net that can't be
+# tolerance, since the row wirecap_ratio judges them. A net that can't be
 # measured ends the run with status 1.
 proc wirecap::main {arguments} {
     global env
