@@ -163,7 +163,16 @@ The views and characterisation took 614 s less. The sign-off runs took 31 s more
 
 A record of the idle time of both cores every 10 s showed them busy throughout the sign-off runs, except for about 90 s at their end, where one core waited for the library's last checks. In the own tests one core was idle for the last 90 s while tests/figures.test ran alone. That file took 200 s, of which 74 s and 70 s went to latch-wrdata and clk-q-wrdata, which reran the same latch decks with different wrdata columns. Since commit 30f58f2 both tests read one rerun of each deck in tests/latch_runs.test, a file of their own, and tests/figures.test keeps the other comparisons. On a quiet machine the two files took 44 s and 76 s, where figures.test took 250 s before.
 
-A run of commit 30f58f2, under the same conditions, passed in 2,379 s (39 min 39 s) with 711 passed, 0 failed: views 631 s, the sign-off runs until 2,205 s, and the own tests 174 s, where tests/latch_runs.test ended last. Its sign-off runs took 1,574 s against 1,293 s for the same checks in the run of 67fae4c, and its views 631 s against 555 s, so this machine's speed moved by up to a fifth between two runs an hour apart. Against the four quiet runs of the same day before the change (2,636 to 3,173 s), the two runs after it are 4 to 19 minutes shorter, by which pair is taken. The measured saving of the change itself is the job time of the characterisation above, 2,052 s, or about 17 minutes on 2 cores, and 70 s of CPU in the own tests. The 15 minutes of step 4 are not shown by the whole CI against the run just before, and signoff/pending lists that as plan:budget:ci_saving.
+A run of commit 30f58f2, under the same conditions, passed in 2,379 s (39 min 39 s) with 711 passed, 0 failed: views 631 s, the sign-off runs until 2,205 s, and the own tests 174 s, where tests/latch_runs.test ended last. Its sign-off runs took 1,574 s against 1,293 s for the same checks in the run of 67fae4c, and its views 631 s against 555 s, so this machine's speed moved by up to a fifth between two runs an hour apart. Against the four quiet runs of the same day before the change (2,636 to 3,173 s), the two runs after it are 4 to 19 minutes shorter, by which pair is taken. The measured saving of the change itself is the job time of the characterisation above, 2,052 s, or about 17 minutes on 2 cores, and 70 s of CPU in the own tests. The 15 minutes of step 4 are not shown by one CI run against the run just before, and signoff/pending lists that as plan:budget:ci_saving.
+
+A run of commit 3e92d2c, which makes the centroid and wire studies share one Magic step and the load study share the benches' run step, under the same conditions passed in 1,801 s (30 min 1 s) with 711 passed, 0 failed: views 539 s, the sign-off runs until 1,670 s, and the own tests 131 s, where tests/latch_runs.test ended last. That is 835 s, or 13.9 minutes, less than the run of 80aaf5a.
+
+| Part of `.ci/run` | 80aaf5a | 67fae4c | 30f58f2 | 3e92d2c |
+|---|---|---|---|---|
+| views and characterisation | 1,169 s | 555 s | 631 s | 539 s |
+| the three `signoff run`, side by side | 1,262 s | 1,293 s | 1,574 s | 1,131 s |
+| own tests | 205 s | 212 s | 174 s | 131 s |
+| whole | 2,636 s | 2,060 s | 2,379 s | 1,801 s |
 
 | Study or fault | Time in `.ci/run` of 67fae4c |
 |---|---|
