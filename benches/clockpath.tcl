@@ -169,9 +169,9 @@ proc clockpath::main {} {
         foreach net [list $pair ${pair}_b] {
             if {![dict exists $wiring $net]} {error "the extracted block has no capacitance on $net"}
             lappend values [expr {[dict get $wiring $net] * 1e15}]
-            divider::figure wiring_${net}_ff [format %.4g [lindex $values end]]
+            runs::figure wiring_${net}_ff [format %.4g [lindex $values end]]
         }
-        divider::figure imbalance_${pair}_ff [format %.4g [expr {abs([lindex $values 0] - [lindex $values 1])}]]
+        runs::figure imbalance_${pair}_ff [format %.4g [expr {abs([lindex $values 0] - [lindex $values 1])}]]
     }
 
     set points [dict create]
@@ -180,11 +180,11 @@ proc clockpath::main {} {
         dict set points $ghz $divides
         if {$ghz == $clockpath::supply_ghz} {set point_supply $supply}
     }
-    divider::figure divided_points [llength [lsearch -all [dict values $points] 1]]
+    runs::figure divided_points [llength [lsearch -all [dict values $points] 1]]
     if {[catch {divider::rate $points} rate]} {set rate 0}
-    divider::figure rate_ghz $rate
-    divider::figure supply_ma [format %.4g [expr {$point_supply * 1e3}]]
-    divider::figure wake_ns [format %.4g [expr {[wake $setup] * 1e9}]]
+    runs::figure rate_ghz $rate
+    runs::figure supply_ma [format %.4g [expr {$point_supply * 1e3}]]
+    runs::figure wake_ns [format %.4g [expr {[wake $setup] * 1e9}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

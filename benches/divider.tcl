@@ -232,11 +232,6 @@ proc divider::sweep {setup name kind cell whole} {
     return $points
 }
 
-proc divider::figure {name value} {
-    puts "$name = $value"
-    flush stdout
-}
-
 proc divider::main {} {
     global env
     variable latches
@@ -259,8 +254,8 @@ proc divider::main {} {
             lappend failures "$cell $message"
             continue
         }
-        figure rate_${name}_ghz [dict get $rates $name]
-        if {$whole} {figure lowest_${name}_ghz [lowest $points]}
+        runs::figure rate_${name}_ghz [dict get $rates $name]
+        if {$whole} {runs::figure lowest_${name}_ghz [lowest $points]}
     }
     if {!$whole} {
         if {[llength $failures]} {error [join $failures "; "]}
@@ -272,10 +267,10 @@ proc divider::main {} {
     if {[catch {set kit_rate [rate $points]} message]} {
         lappend failures "$kit $message"
     } else {
-        figure rate_kit_ghz $kit_rate
-        figure lowest_kit_ghz [lowest $points]
+        runs::figure rate_kit_ghz $kit_rate
+        runs::figure lowest_kit_ghz [lowest $points]
         dict for {name rate} $rates {
-            figure ratio_$name [format %.4g [expr {double($rate) / $kit_rate}]]
+            runs::figure ratio_$name [format %.4g [expr {double($rate) / $kit_rate}]]
         }
     }
 
@@ -283,7 +278,7 @@ proc divider::main {} {
     foreach {name cell} $latches {
         foreach ghz $square {
             set divides [point $setup ${name}_square square $cell $ghz]
-            figure square_${name}_[expr {$ghz < 1 ? "[expr {round($ghz * 1000)}]mhz" : "[expr {round($ghz)}]ghz"}] $divides
+            runs::figure square_${name}_[expr {$ghz < 1 ? "[expr {round($ghz * 1000)}]mhz" : "[expr {round($ghz)}]ghz"}] $divides
         }
     }
     if {[llength $failures]} {error [join $failures "; "]}

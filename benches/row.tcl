@@ -232,7 +232,7 @@ proc row::main {} {
     set figures [judge $waves [dict get $schedule period] [dict get $schedule stby_fall]]
     puts "row: [dict get $figures last] is the last to wake; the VSS of [dict get $figures highest] rises most"
     foreach name {vbn_dip_mv neighbour_fall neighbour_before_ua neighbour_least_ua vss_rise_mv wake_ns} {
-        wake::figure $name [format %.4g [dict get $figures $name]]
+        runs::figure $name [format %.4g [dict get $figures $name]]
     }
 }
 

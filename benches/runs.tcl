@@ -87,6 +87,13 @@ proc runs::simulate {folder deck columns} {
     return [read_waves [file join $folder waves.data] $columns]
 }
 
+# FIGURES
+# a figure as the sign-off command reads it
+proc runs::figure {name value} {
+    puts "$name = $value"
+    flush stdout
+}
+
 # AVERAGES
 # Running integral of a column by trapezoids. Between samples the column is
 # taken as linear, so the integral at any time is exact for the samples.

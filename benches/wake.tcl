@@ -249,12 +249,6 @@ proc wake::deck {schedule header netlist} {
     return "[join $lines \n]\n"
 }
 
-# FIGURES
-proc wake::figure {name value} {
-    puts "$name = $value"
-    flush stdout
-}
-
 proc wake::judge {waves schedule vdd} {
     set period [dict get $schedule period]
     set window [expr {2 * $period}]
@@ -301,7 +295,7 @@ proc wake::main {arguments} {
     dict set figures model_q_ns [run_model $folder $schedule $root]
     dict set figures model_margin_ns [expr {[dict get $figures model_q_ns] - [dict get $figures wake_q_ns]}]
     foreach name {wake_tail_ns wake_q_ns model_q_ns model_margin_ns neighbour_fall neighbour_before_ua neighbour_least_ua tail_final_ua vbn_dip_mv} {
-        figure $name [format %.4g [dict get $figures $name]]
+        runs::figure $name [format %.4g [dict get $figures $name]]
     }
 }
 

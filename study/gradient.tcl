@@ -283,12 +283,6 @@ proc gradient::columns {names} {
     return [list v-sweep vd {*}$names]
 }
 
-# FIGURES
-proc gradient::figure {name value} {
-    puts "$name = $value"
-    flush stdout
-}
-
 # Offsets are signed and counted from the copy with no gradient, so that
 # the layout's own offset is not laid to the gradient.
 proc gradient::judge {offsets layouts} {
@@ -371,7 +365,7 @@ proc gradient::main {arguments} {
                   abba_linear_mv aabb_linear_mv abba_linear_eq_mv aabb_linear_eq_mv aabb_linear_bound_mv
                   abba_quadratic_mv aabb_quadratic_mv abba_quadratic_eq_mv aabb_quadratic_eq_mv abba_quadratic_bound_mv
                   offset_ratio aabb_linear_over_eq abba_quadratic_over_eq} {
-        figure $name [format %.6g [dict get $figures $name]]
+        runs::figure $name [format %.6g [dict get $figures $name]]
     }
 }
 

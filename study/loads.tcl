@@ -283,12 +283,6 @@ proc loads::simulate {folder deck count} {
     return [read_values [runs::run_deck $folder $deck] $count]
 }
 
-# FIGURES
-proc loads::figure {name value} {
-    puts "$name = $value"
-    flush stdout
-}
-
 proc loads::main {} {
     global env
     variable loaded
@@ -325,13 +319,13 @@ proc loads::main {} {
         puts [format "load %s %s (%s, %s): w %.4g um, l %.4g um, extracted %.2f Ohm, hand %.2f Ohm, difference %+.3f%%" \
             $cell $label [dict get $resistor text] [dict get $resistor name] [expr {$width * 1e6}] [expr {$length * 1e6}] \
             $extracted $expected $percent]
-        figure ${cell}_${label}_ohm [format %.2f $extracted]
+        runs::figure ${cell}_${label}_ohm [format %.2f $extracted]
     }
     set verdict [judge $entries]
     foreach miss [dict get $verdict misses] {puts "$miss misses the hand value by more than $limit%"}
-    figure sheet_ohm [format %.6g [dict get $kit sheet]]
-    figure head_ohm_um [format %.6g [expr {[dict get $kit head] * 1e6}]]
-    figure worst_deviation_pct [format %.3f [expr {abs([dict get $verdict worst])}]]
+    runs::figure sheet_ohm [format %.6g [dict get $kit sheet]]
+    runs::figure head_ohm_um [format %.6g [expr {[dict get $kit head] * 1e6}]]
+    runs::figure worst_deviation_pct [format %.3f [expr {abs([dict get $verdict worst])}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
