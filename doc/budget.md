@@ -174,6 +174,8 @@ A run of commit 3e92d2c, which makes the centroid and wire studies share one Mag
 | own tests | 205 s | 212 s | 174 s | 131 s |
 | whole | 2,636 s | 2,060 s | 2,379 s | 1,801 s |
 
+A run of commit 4bce091, which only makes the benches share one figure printer, under the same conditions passed in 2,290 s (38 min 10 s) with 711 passed, 0 failed: views 586 s, the sign-off runs until 2,107 s, and the own tests 183 s.
+
 | Study or fault | Time in `.ci/run` of 67fae4c |
 |---|---|
 | loads bench (study/loads.tcl), tt | 4 s |
