@@ -22,7 +22,7 @@ BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/abba_latch_%.lib)
 reversed = $(if $(1),$(call reversed,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
-BENCHES := bias buffer latch latch_p latch_r_sleep latch_p_sleep rail divider standby wake wake_p row wirecap loads
+BENCHES := bias buffer latch latch_p latch_r_sleep latch_p_sleep rail divider standby wake wake_p row wirecap loads startup
 
 # study layouts, signed off by the matching configuration only
 STUDY_CELLS := cml_dlatch_r_aabb
@@ -219,10 +219,12 @@ report: install $(BENCH_RUNS) build/benches/matching/gradient.done build/block/c
 # CORNERS BEYOND CI
 # The command exits 1 when a row fails that signoff/pending does not list;
 # the table is written either way so that it shows the row.
-corners: views build/template.spice
+corners: views build/template.spice $(BLOCK_VIEWS)
 	@mkdir -p build
 	signoff run benches/corners.toml --only spec > build/corners.txt 2>&1; status=$$?; \
 	tail -3 build/corners.txt; \
+	signoff run benches/block_corners.toml --only spec > build/block_corners.txt 2>&1 || status=1; \
+	grep '^row\|^SIGNOFF' build/block_corners.txt | grep -v ', met:' | tail -20; \
 	tclsh report/corners.tcl doc/corners.md build/signoff/corners \
 	    "\`signoff run benches/corners.toml --only spec\` $(RUN_TEXT)" && exit $$status
 

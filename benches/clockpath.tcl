@@ -3,6 +3,9 @@ source [file join [file dirname [file normalize [info script]]] tracks.tcl]
 
 namespace eval clockpath {
     variable frequencies {1 2 3 4}      ;# GHz, the divider list's points from 1 to 4 GHz
+    variable crossing_frequencies {1 2} ;# GHz, the points that every crossing must divide
+    variable powerup_ghz 2
+    variable powerup_settle 400         ;# input periods after the supply ramp, for VBP's loop
     variable ratio 4                    ;# input periods in an output period
     variable settle 12                  ;# input periods before the window
     variable window 4                   ;# output periods judged
@@ -20,17 +23,24 @@ namespace eval clockpath {
 # DECKS
 # The block divides a sine at the CML levels on IN and IN_b, and a
 # cml_buf_x1 with a cml_bias of its own, on a supply of its own, loads OUT
-# and OUT_b. The divider states start as the divider bench's do, with the
-# input high, so that each master tracks its slave's stored state. With a
-# stby_fall time, STBY is high from the start and falls then.
-proc clockpath::deck {ghz stop vdd header netlist loads {stby_fall ""}} {
+# and OUT_b. With init ic, the divider states start as the divider
+# bench's do, with the input high, so that each master tracks its slave's
+# stored state. With init ramp, both supplies rise from 0 V as in the
+# divider bench's start from power-up, and nothing is set. With a stby_fall time,
+# STBY is high from the start and falls then.
+proc clockpath::deck {ghz stop vdd header netlist loads {stby_fall ""} {init ic}} {
     variable steps
     set frequency [expr {$ghz * 1e9}]
     set step [format %.12g [expr {1.0 / $frequency / $steps}]]
     set low [format %.6g [expr {$vdd - 0.35}]]
     set lines [list "* cml_clockpath at $ghz GHz, sine input" ".include \"$header\"" ".include \"$netlist\""]
     foreach load $loads {lappend lines ".include \"$load\""}
-    lappend lines "vdd vdd 0 {vdd}" "vload vdd_load 0 {vdd}" "iref vdd iref 20u"
+    switch -- $init {
+        ic {set supply "{vdd}"}
+        ramp {set supply "pwl(0 0 [format %.12g $divider::ramp] {vdd})"}
+        default {error "no init $init"}
+    }
+    lappend lines "vdd vdd 0 $supply" "vload vdd_load 0 $supply" "iref vdd iref 20u"
     if {$stby_fall eq ""} {
         lappend lines "vstby stby 0 0"
     } else {
@@ -43,9 +53,11 @@ proc clockpath::deck {ghz stop vdd header netlist loads {stby_fall ""}} {
         "xblock in in_b out out_b stby iref vdd 0 cml_clockpath" \
         "iload vdd_load load_iref 20u" \
         "xload_bias load_iref load_vbn load_vbp 0 vdd_load 0 cml_bias" \
-        "xload out out_b load_y load_y_b load_vbn load_vbp 0 vdd_load 0 cml_buf_x1" \
-        ".ic v(xblock.clock)=$vdd v(xblock.clock_b)=$low v(xblock.half)=$vdd v(xblock.half_b)=$low v(xblock.first_master)=$low v(xblock.first_master_b)=$vdd v(xblock.quarter)=$vdd v(xblock.quarter_b)=$low v(xblock.second_master)=$low v(xblock.second_master_b)=$vdd" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "xload out out_b load_y load_y_b load_vbn load_vbp 0 vdd_load 0 cml_buf_x1"
+    if {$init eq "ic"} {
+        lappend lines ".ic v(xblock.clock)=$vdd v(xblock.clock_b)=$low v(xblock.half)=$vdd v(xblock.half_b)=$low v(xblock.first_master)=$low v(xblock.first_master_b)=$vdd v(xblock.quarter)=$vdd v(xblock.quarter_b)=$low v(xblock.second_master)=$low v(xblock.second_master_b)=$vdd"
+    }
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran $step [format %.12g $stop] 0 $step" "let out = v(out) - v(out_b)" "let supply = -i(vdd)" \
         "wrdata waves.data out supply" "echo \"$runs::end_marker\"" "quit" ".endc" ".end"
     return "[join $lines \n]\n"
@@ -105,24 +117,26 @@ proc clockpath::wake_time {waves period fall ratio window least_swing} {
 }
 
 # RUNS
-proc clockpath::point {setup ghz} {
+proc clockpath::point {setup ghz {init ic}} {
     variable ratio
     variable settle
+    variable powerup_settle
     variable window
     variable columns
     set period [expr {1e-9 / $ghz}]
+    set settle [expr {$init eq "ramp" ? $powerup_settle : $settle}]
     set stop [expr {($settle + $ratio * $window) * $period}]
-    set folder [file join [dict get $setup dir] [divider::folder_name block $ghz]]
-    set deck [deck $ghz $stop [dict get $setup vdd] [dict get $setup header] [dict get $setup netlist] [dict get $setup loads]]
+    set folder [file join [dict get $setup dir] [divider::folder_name block_$init $ghz]]
+    set deck [deck $ghz $stop [dict get $setup vdd] [dict get $setup header] [dict get $setup netlist] [dict get $setup loads] "" $init]
     set waves [runs::simulate $folder $deck $columns]
     set verdict [divider::judge $waves $period $settle $window 0.0 $divider::least_swing $ratio]
     set from [expr {$settle * $period}]
     set supply [mean_supply $waves $from [expr {$from + $ratio * $window * $period}]]
-    puts [format "cml_clockpath at %s GHz: %s, worst period %.2f%% off over %d periods, least swing %.0f mV, supply %.3f mA" \
-        $ghz [expr {[dict get $verdict divides] ? "divides" : "fails"}] [expr {[dict get $verdict worst] * 100}] \
+    puts [format "cml_clockpath at %s GHz from %s: %s, worst period %.2f%% off over %d periods, least swing %.0f mV, supply %.3f mA" \
+        $ghz [expr {$init eq "ic" ? "set states" : "power-up"}] [expr {[dict get $verdict divides] ? "divides" : "fails"}] [expr {[dict get $verdict worst] * 100}] \
         [dict get $verdict periods] [expr {[dict get $verdict swing] * 1e3}] [expr {$supply * 1e3}]]
     flush stdout
-    return [list [dict get $verdict divides] $supply]
+    return [list [dict get $verdict divides] $supply [dict get $verdict swing]]
 }
 
 proc clockpath::wake {setup} {
@@ -141,15 +155,19 @@ proc clockpath::wake {setup} {
     return [wake_time $waves $period $standby $ratio $window $divider::least_swing]
 }
 
-proc clockpath::main {} {
+# mode is list (the list points, supply, wiring and wake), crossings
+# (the points that every crossing of supply and temperature must divide)
+# or powerup (one point from a supply ramp).
+proc clockpath::main {{mode list}} {
     global env
     variable frequencies
     variable load_cells
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
         if {![info exists env($name)]} {error "$name is not set: run this bench through signoff"}
     }
-    if {$env(SIGNOFF_CORNER) ni $clockpath::corners} {
-        puts "* no run at $env(SIGNOFF_CORNER): the block's rows hold at [join $clockpath::corners { and }]"
+    if {$mode ni {list crossings powerup}} {error "no mode $mode"}
+    if {$mode eq "list" && $env(SIGNOFF_CORNER) ni $clockpath::corners} {
+        puts "* no run at $env(SIGNOFF_CORNER): the block's list rows hold at [join $clockpath::corners { and }]"
         return
     }
     set root [file dirname [file dirname [file normalize [info script]]]]
@@ -159,6 +177,21 @@ proc clockpath::main {} {
     }
     set setup [dict create vdd $env(SIGNOFF_VDD) dir [file normalize $env(SIGNOFF_DIR)] loads $loads \
         header [file normalize $env(SIGNOFF_HEADER)] netlist [file normalize $env(SIGNOFF_NETLIST)]]
+
+    if {$mode eq "crossings"} {
+        set divided 0
+        foreach ghz $clockpath::crossing_frequencies {
+            incr divided [lindex [point $setup $ghz] 0]
+        }
+        runs::figure divided_points $divided
+        return
+    }
+    if {$mode eq "powerup"} {
+        lassign [point $setup $clockpath::powerup_ghz ramp] divides supply swing
+        runs::figure divides $divides
+        runs::figure swing_mv [format %.4g [expr {$swing * 1e3}]]
+        return
+    }
 
     # WIRING
     # Capacitance of both wires of each pair in the extracted block, which
@@ -188,7 +221,7 @@ proc clockpath::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch clockpath::main message]} {
+    if {[catch {clockpath::main {*}$argv} message]} {
         puts stderr "clockpath: $message"
         exit 1
     }

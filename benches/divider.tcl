@@ -12,6 +12,8 @@ namespace eval divider {
     variable latches {r cml_dlatch_r p cml_dlatch_p}
     variable kit sg13g2_dfrbp_1
     variable columns {time out}
+    variable ramp 1e-9                                   ;# s, supply ramp of a start from power-up
+    variable startup_settle 200                          ;# clock periods after the ramp, for VBP's loop
 }
 
 # CYCLE COUNTS
@@ -23,6 +25,14 @@ proc divider::counts {kind ghz} {
     if {$kind eq "square"} {return {4 4}}
     if {$ghz < 2} {return {8 8}}
     return {8 5}
+}
+
+# A start from power-up settles until VBP's loop has come up.
+proc divider::settle_window {kind ghz init} {
+    variable startup_settle
+    lassign [counts $kind $ghz] settle window
+    if {$init eq "ramp"} {set settle $startup_settle}
+    return [list $settle $window]
 }
 
 # RUN FILES
@@ -140,17 +150,25 @@ proc divider::folder_name {name ghz} {
 
 # kind is sine (the CML levels), square (an ideal CML pulse through a
 # cml_buf_x1) or kit (a rail-to-rail sine into the kit's flip-flop).
-proc divider::deck {kind cell ghz vdd header netlist} {
+# netlists lists the files that hold the cells. init is ic (the states
+# set apart) or ramp (the supply rises from 0 V and nothing is set).
+proc divider::deck {kind cell ghz vdd header netlists {init ic}} {
     variable steps
+    variable ramp
     set frequency [expr {$ghz * 1e9}]
     set period [expr {1.0 / $frequency}]
-    lassign [counts $kind $ghz] settle window
+    lassign [settle_window $kind $ghz $init] settle window
     set step [format %.12g [expr {$period / $steps}]]
     set stop [format %.12g [expr {($settle + 2 * $window) * $period}]]
     set low [format %.6g [expr {$vdd - 0.35}]]
-    set lines [list "* divider of $cell at $ghz GHz, $kind clock" \
-        ".include \"$header\"" ".include \"$netlist\"" \
-        "vdd vdd 0 {vdd}" "vss vss 0 0"]
+    set lines [list "* divider of $cell at $ghz GHz, $kind clock" ".include \"$header\""]
+    foreach netlist $netlists {lappend lines ".include \"$netlist\""}
+    switch -- $init {
+        ic {lappend lines "vdd vdd 0 {vdd}"}
+        ramp {lappend lines "vdd vdd 0 pwl(0 0 [format %.12g $ramp] {vdd})"}
+        default {error "no init $init"}
+    }
+    lappend lines "vss vss 0 0"
 
     if {$kind eq "kit"} {
         lappend lines \
@@ -168,16 +186,16 @@ proc divider::deck {kind cell ghz vdd header netlist} {
             # CLK starts high, so the master tracks the slave's stored state.
             lappend lines \
                 "vclk clk 0 sin({vdd - 0.175} 0.175 $frequency 0 0 90)" \
-                "vclk_b clk_b 0 sin({vdd - 0.175} 0.175 $frequency 0 0 -90)" \
-                ".ic v(m)=$low v(m_b)=$vdd v(s)=$vdd v(s_b)=$low"
+                "vclk_b clk_b 0 sin({vdd - 0.175} 0.175 $frequency 0 0 -90)"
+            if {$init eq "ic"} {lappend lines ".ic v(m)=$low v(m_b)=$vdd v(s)=$vdd v(s_b)=$low"}
         } elseif {$kind eq "square"} {
             set width [format %.12g [expr {$period / 2 - 30e-12}]]
             set delay [format %.12g [expr {$period / 4}]]
             lappend lines \
                 "vin in 0 pulse({vdd - 0.35} {vdd} $delay 30p 30p $width $period)" \
                 "vin_b in_b 0 pulse({vdd} {vdd - 0.35} $delay 30p 30p $width $period)" \
-                "xclock in in_b clk clk_b vbn vbp stby vdd vss cml_buf_x1" \
-                ".ic v(m)=$vdd v(m_b)=$low v(s)=$vdd v(s_b)=$low"
+                "xclock in in_b clk clk_b vbn vbp stby vdd vss cml_buf_x1"
+            if {$init eq "ic"} {lappend lines ".ic v(m)=$vdd v(m_b)=$low v(s)=$vdd v(s_b)=$low"}
         } else {
             error "no clock of kind $kind"
         }
@@ -192,14 +210,16 @@ proc divider::deck {kind cell ghz vdd header netlist} {
 
 # RUNS
 # One divider at one frequency, judged and reported on a line of its own.
-proc divider::point {setup name kind cell ghz} {
+# Returns the verdict of judge.
+proc divider::verdict {setup name kind cell ghz} {
     variable least_swing
     variable kit_share
     variable columns
     set vdd [dict get $setup vdd]
     set folder [file join [dict get $setup dir] [folder_name $name $ghz]]
-    set waves [runs::simulate $folder [deck $kind $cell $ghz $vdd [dict get $setup header] [dict get $setup netlist]] $columns]
-    lassign [counts $kind $ghz] settle window
+    set init [expr {[dict exists $setup init] ? [dict get $setup init] : "ic"}]
+    set waves [runs::simulate $folder [deck $kind $cell $ghz $vdd [dict get $setup header] [dict get $setup netlist] $init] $columns]
+    lassign [settle_window $kind $ghz $init] settle window
 
     # Q of the kit divider is judged where it crosses VDD/2, and must swing
     # 90% of VDD in every output period. A static flip-flop that toggles
@@ -215,7 +235,11 @@ proc divider::point {setup name kind cell ghz} {
         $cell $kind $ghz [expr {[dict get $verdict divides] ? "divides" : "fails"}] \
         [expr {[dict get $verdict worst] * 100}] [dict get $verdict periods] [expr {[dict get $verdict swing] * 1e3}]]
     flush stdout
-    return [dict get $verdict divides]
+    return $verdict
+}
+
+proc divider::point {setup name kind cell ghz} {
+    return [dict get [verdict $setup $name $kind $cell $ghz] divides]
 }
 
 # The whole list, or from the start upward until the first point that

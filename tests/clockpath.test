@@ -143,4 +143,24 @@ test deck-standby {a wake deck holds STBY high until its fall} -body {
         [regexp {tran 2.5e-11 1.32e-07 0 2.5e-11} $deck] [regexp {set num_threads=1} $deck]
 } -result {1 1 1}
 
+test deck-powerup {a start from power-up ramps both supplies and sets no state} -body {
+    set deck [clockpath::deck 2 202e-9 1.2 header.spice cells.spice {load.spice} "" ramp]
+    set set [clockpath::deck 2 14e-9 1.2 header.spice cells.spice {load.spice}]
+    list [regexp -all -line {^\.ic } $deck] [regexp -all -line {^\.ic } $set] \
+        [regexp -all -line {^vdd vdd 0 pwl\(0 0 1e-09 \{vdd\}\)$} $deck] \
+        [regexp -all -line {^vload vdd_load 0 pwl\(0 0 1e-09 \{vdd\}\)$} $deck]
+} -result {0 1 1 1}
+
+test deck-start-garbled {an init other than ic or ramp fails} -body {
+    clockpath::deck 2 14e-9 1.2 header.spice cells.spice {load.spice} "" sideways
+} -returnCodes error -result {no init sideways}
+
+test mode-garbled {a mode other than list, crossings or powerup fails} -setup {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {set ::env($name) x}
+} -body {
+    clockpath::main sideways
+} -cleanup {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {unset ::env($name)}
+} -returnCodes error -result {no mode sideways}
+
 cleanupTests

@@ -151,6 +151,18 @@ test deck-clock {CLK and CLK_b swing from VDD - 0.35 V to VDD in antiphase over 
     list [regexp -all -inline -line {^vclk.*$} $deck] [regexp -inline -line {^tran .*$} $deck] [expr {$settle + 2 * $window}]
 } -result {{{vclk clk 0 sin({vdd - 0.175} 0.175 5000000000.0 0 0 90)} {vclk_b clk_b 0 sin({vdd - 0.175} 0.175 5000000000.0 0 0 -90)}} {{tran 5e-12 3.6e-09 0 5e-12}} 18}
 
+test deck-ramp {a start from power-up ramps VDD, sets no state and settles the start-up count} -body {
+    set deck [divider::deck square cml_dlatch_p 1 1.32 header.spice {bias.spice latch.spice}]
+    set ramped [divider::deck square cml_dlatch_p 1 1.32 header.spice {bias.spice latch.spice} ramp]
+    list [regexp -all -line {^\.ic } $deck] [regexp -all -line {^\.ic } $ramped] \
+        [regexp -inline -line {^vdd .*$} $ramped] [regexp -all -line {^\.include } $ramped] \
+        [divider::settle_window square 1 ramp] [divider::settle_window square 1 ic]
+} -result {1 0 {{vdd vdd 0 pwl(0 0 1e-09 {vdd})}} 3 {200 4} {4 4}}
+
+test deck-start-garbled {an init other than ic or ramp fails} -body {
+    divider::deck square cml_dlatch_p 1 1.32 header.spice cells.spice sideways
+} -returnCodes error -result {no init sideways}
+
 # SECOND SIMULATION
 # The bench's tt run as make leaves it in build/benches/layout/divider/tt
 # (signoff sim of signoff/abba_latch.toml, copied with its .spiceinit). The
@@ -291,5 +303,89 @@ test second-rate {the toggle rate against a divider clocked through cml_buf_x1} 
 } -result {1 0 1 0}
 
 set failed $::tcltest::numTests(Failed)
+# START-UP, SECOND SIMULATION
+# The startup bench's hot run at tt, as make adopt leaves it. The divider
+# of two cml_dlatch_p is run again from its own deck, with clock edges of
+# 60 ps in place of 30 and a time step a third shorter, and its edges and
+# swing are counted here.
+set startup_run [file join $root build benches layout startup tt_temp_125.0]
+
+proc second_startup {cell} {
+    set period 1e-9
+    set settle 200
+    set counted 16
+    set folder [file join $::scratch startup_$cell]
+    file mkdir $folder
+    file copy -force [file join $::startup_run .spiceinit] $folder
+    if {![regexp -line {^\.param vdd=([0-9.]+)} [read_text [file join $::startup_run header.spice]] -> vdd]} {
+        error "$::startup_run/header.spice: no vdd"
+    }
+    set low [expr {$vdd - 0.35}]
+    set handle [open [file join $folder second.sp] w]
+    puts $handle "* $cell divider from a supply ramp, clocked through cml_buf_x1
+.include \"[file join $::startup_run header.spice]\"
+.include \"[file join $::startup_run cells.spice]\"
+vdd vdd 0 pwl(0 0 1n $vdd)
+vss vss 0 0
+xbias iref vbn vbp stby vdd vss cml_bias
+iref vdd iref 20u
+vstby stby 0 0
+vin in 0 pulse($low $vdd 0.25n 60p 60p 0.44n 1n)
+vin_b in_b 0 pulse($vdd $low 0.25n 60p 60p 0.44n 1n)
+xbuffer in in_b clk clk_b vbn vbp stby vdd vss cml_buf_x1
+xmaster s_b s clk clk_b m m_b vbn vbp stby vdd vss $cell
+xslave m m_b clk_b clk s s_b vbn vbp stby vdd vss $cell
+xnext s s_b clk clk_b n n_b vbn vbp stby vdd vss $cell
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 16.6p [expr {($settle + $counted) * $period}] 0 16.6p
+wrdata second.txt v(clk) v(clk_b) v(s) v(s_b)
+.endc
+.end"
+    close $handle
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b second.sp > second.log 2>@1} message]
+    cd $here
+    set log [read_text [file join $folder second.log]]
+    if {$code || [regexp -line -nocase {^\s*error} $log]} {error "$cell from power-up: ngspice failed: [string range $log end-300 end]"}
+
+    set path [file join $folder second.txt]
+    set from [expr {$settle * $period}]
+    set clock 0
+    foreach edge [edges $path 1 2] {
+        if {[lindex $edge 0] >= $from && [lindex $edge 1] eq "rise"} {incr clock}
+    }
+    set rises 0
+    foreach edge [edges $path 3 4] {
+        if {[lindex $edge 0] >= $from && [lindex $edge 1] eq "rise"} {incr rises}
+    }
+    set least {}
+    set greatest {}
+    foreach line [lrange [split [read_text $path] \n] 1 end] {
+        if {[llength $line] < 5 || [lindex $line 0] < $from} continue
+        set difference [expr {[lindex $line 3] - [lindex $line 4]}]
+        if {$least eq "" || $difference < $least} {set least $difference}
+        if {$greatest eq "" || $difference > $greatest} {set greatest $difference}
+    }
+    if {$least eq ""} {error "$path: nothing after the settling time"}
+    return [list $clock $rises [expr {$greatest - $least}]]
+}
+
+# The bench's swing is the least of its output periods, this one the whole
+# window's, so this one may only be larger, and by a few percent.
+test second-startup {the start from power-up of the cml_dlatch_p divider against a second simulation} -body {
+    set figures [figures::read_log [file join $startup_run command.log]]
+    set divides [figures::get $figures divides_p command.log]
+    set swing [expr {[figures::get $figures swing_p_mv command.log] / 1e3}]
+    lassign [second_startup cml_dlatch_p] clock rises second_swing
+    puts [format "cml_dlatch_p from power-up, second simulation: %d clock rises, %d output rises, %.0f mV against the bench's %.0f mV" \
+        $clock $rises [expr {$second_swing * 1e3}] [expr {$swing * 1e3}]]
+    list $divides [expr {abs($clock - 2 * $rises) <= 1 && $rises >= 7}] \
+        [expr {$second_swing >= $swing * 0.98 && $second_swing <= $swing * 1.1}]
+} -result {1 1 1}
+
 cleanupTests
 exit [expr {$failed > 0}]
