@@ -17,7 +17,7 @@ proc startup::main {} {
     foreach {name cell} $divider::latches {
         set verdict [divider::verdict $setup startup_$name square $cell $ghz]
         runs::figure divides_$name [dict get $verdict divides]
-        runs::figure swing_${name}_mv [format %.4g [expr {[dict get $verdict swing] * 1e3}]]
+        runs::figure swing_${name}_mv [format %.6g [expr {[dict get $verdict swing] * 1e3}]]
     }
 }
 

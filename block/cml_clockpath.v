@@ -13,6 +13,7 @@ module cml_clockpath (
     wire clock, clock_b;
     wire first_master, first_master_b;
     wire half, half_b;
+    wire second_clock, second_clock_b;
     wire second_master, second_master_b;
     wire quarter, quarter_b;
     wire VBN, VBP;
@@ -31,9 +32,13 @@ module cml_clockpath (
         .Q(half), .Q_b(half_b), .VBN(VBN), .VBP(VBP), .STBY(STBY));
 
     // SECOND STAGE
-    cml_dlatch_p_sleep second_master_latch (.D(quarter_b), .D_b(quarter), .CLK(half), .CLK_b(half_b),
+    // A buffer clocks the second stage. The first stage's outputs, loaded
+    // by their wire and both clock pairs, swing too little at 125 C.
+    cml_buf_x1 stage_buffer (.A(half), .A_b(half_b), .Y(second_clock), .Y_b(second_clock_b),
+        .VBN(VBN), .VBP(VBP), .STBY(STBY));
+    cml_dlatch_p_sleep second_master_latch (.D(quarter_b), .D_b(quarter), .CLK(second_clock), .CLK_b(second_clock_b),
         .Q(second_master), .Q_b(second_master_b), .VBN(VBN), .VBP(VBP), .STBY(STBY));
-    cml_dlatch_p second_slave_latch (.D(second_master), .D_b(second_master_b), .CLK(half_b), .CLK_b(half),
+    cml_dlatch_p second_slave_latch (.D(second_master), .D_b(second_master_b), .CLK(second_clock_b), .CLK_b(second_clock),
         .Q(quarter), .Q_b(quarter_b), .VBN(VBN), .VBP(VBP), .STBY(STBY));
 
     // OUTPUT

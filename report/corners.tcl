@@ -14,6 +14,12 @@ set tables {
         "Tail VDS"           tail_vds_v  V   %.3f
         "Clock-pair VDS"     clock_vds_v V   %.3f
     }
+    "Dividers from power-up" {dividers startup} {
+        "cml_dlatch_r divides"       divides_r   "1 divides" %d
+        "cml_dlatch_r, least differential swing"  swing_r_mv  mV  %.0f
+        "cml_dlatch_p divides"       divides_p   "1 divides" %d
+        "cml_dlatch_p, least differential swing"  swing_p_mv  mV  %.0f
+    }
     "VBP loop of cml_bias" {cml_bias bias} {
         "VBP"                vbp_v                 V  %.3f
         "VBP match"          vbp_match_mv          mV %.2f
@@ -40,11 +46,17 @@ proc where_key {where} {
     global corner_order
     set corner $where
     set temperature ""
-    regexp {^(\w+)_temp_(-?[0-9]+)$} $where -> corner temperature
+    set vdd 0
+    set sample 0
+    if {![regexp {^(.+?)_temp_(-?[0-9.]+?)(?:_vdd_([0-9.]+))?(?:_sample_([0-9]+))?$} $where -> corner temperature vdd sample]} {
+        regexp {^(.+?)_sample_([0-9]+)$} $where -> corner sample
+    }
+    if {$vdd eq ""} {set vdd 0}
+    if {$sample eq ""} {set sample 0}
     set rank [lsearch -exact $corner_order $corner]
     if {$rank < 0} {set rank [llength $corner_order]}
-    if {$temperature eq ""} {return [list $rank $corner 0 0]}
-    return [list $rank $corner 1 $temperature]
+    if {$temperature eq ""} {return [list $rank $corner 0 0 $vdd $sample]}
+    return [list $rank $corner 1 $temperature $vdd $sample]
 }
 
 proc compare_wheres {first second} {

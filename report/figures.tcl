@@ -48,8 +48,14 @@ proc figures::lef_size {path} {
 
 # A run folder named as the sign-off command names it (ss_temp_-40)
 proc figures::heading {where} {
-    if {[regexp {^(\w+)_temp_(-?[0-9]+)$} $where -> corner temp]} {return "$corner, $temp C"}
-    return $where
+    if {![regexp {^(.+?)_temp_(-?[0-9.]+?)(?:_vdd_([0-9.]+))?(?:_sample_([0-9]+))?$} $where -> corner temp vdd sample]} {
+        if {[regexp {^(.+?)_sample_([0-9]+)$} $where -> corner sample]} {return "$corner, sample $sample"}
+        return $where
+    }
+    set words [list $corner "$temp C"]
+    if {$vdd ne ""} {lappend words "$vdd V"}
+    if {$sample ne ""} {lappend words "sample $sample"}
+    return [join $words ", "]
 }
 
 # GENERATED SECTIONS

@@ -70,7 +70,7 @@ proc error_of {script} {
 # CELLS OF THE LIBRARY IN THE BLOCK
 test blockcells-block {the block uses every cell of the library's configuration} -body {
     blockcells $library [file join $root block cml_clockpath.v]
-} -result {0 {blockcells: ok, 6 library cells in 7 instances}}
+} -result {0 {blockcells: ok, 6 library cells in 8 instances}}
 
 test blockcells-one-left-out {a block without cml_dlatch_p fails and names it} -body {
     lassign [blockcells $library [without cml_dlatch_p left_out]] status output

@@ -148,8 +148,8 @@ test deck-powerup {a start from power-up ramps both supplies and sets no state} 
     set set [clockpath::deck 2 14e-9 1.2 header.spice cells.spice {load.spice}]
     list [regexp -all -line {^\.ic } $deck] [regexp -all -line {^\.ic } $set] \
         [regexp -all -line {^vdd vdd 0 pwl\(0 0 1e-09 \{vdd\}\)$} $deck] \
-        [regexp -all -line {^vload vdd_load 0 pwl\(0 0 1e-09 \{vdd\}\)$} $deck]
-} -result {0 1 1 1}
+        [regexp -all -line {^vload vdd_load 0 pwl\(0 0 1e-09 \{vdd\}\)$} $deck] [regexp {v\(xblock.second_clock\)=1.2} $set]
+} -result {0 1 1 1 1}
 
 test deck-start-garbled {an init other than ic or ramp fails} -body {
     clockpath::deck 2 14e-9 1.2 header.spice cells.spice {load.spice} "" sideways

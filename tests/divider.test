@@ -308,7 +308,7 @@ set failed $::tcltest::numTests(Failed)
 # of two cml_dlatch_p is run again from its own deck, with clock edges of
 # 60 ps in place of 30 and a time step a third shorter, and its edges and
 # swing are counted here.
-set startup_run [file join $root build benches layout startup tt_temp_125.0]
+set startup_run [file join $root build benches layout startup tt_temp_125]
 
 proc second_startup {cell} {
     set period 1e-9

@@ -56,8 +56,8 @@ C {lab_pin.sym} 800 100 0 0 {name=l36 lab=VSS}
 C {cml_dlatch_p_sleep.sym} 1200 0 0 0 {name=xsecond_master_latch}
 C {lab_pin.sym} 1120 -40 0 0 {name=l37 lab=quarter_b}
 C {lab_pin.sym} 1120 -20 0 0 {name=l38 lab=quarter}
-C {lab_pin.sym} 1120 0 0 0 {name=l39 lab=half}
-C {lab_pin.sym} 1120 10 0 0 {name=l40 lab=half_b}
+C {lab_pin.sym} 1120 0 0 0 {name=l39 lab=second_clock}
+C {lab_pin.sym} 1120 10 0 0 {name=l40 lab=second_clock_b}
 C {lab_pin.sym} 1280 -40 0 1 {name=l41 lab=second_master}
 C {lab_pin.sym} 1280 -20 0 1 {name=l42 lab=second_master_b}
 C {lab_pin.sym} 1120 20 0 0 {name=l43 lab=VBN}
@@ -68,8 +68,8 @@ C {lab_pin.sym} 1200 100 0 0 {name=l47 lab=VSS}
 C {cml_dlatch_p.sym} 1600 0 0 0 {name=xsecond_slave_latch}
 C {lab_pin.sym} 1520 -40 0 0 {name=l48 lab=second_master}
 C {lab_pin.sym} 1520 -20 0 0 {name=l49 lab=second_master_b}
-C {lab_pin.sym} 1520 0 0 0 {name=l50 lab=half_b}
-C {lab_pin.sym} 1520 10 0 0 {name=l51 lab=half}
+C {lab_pin.sym} 1520 0 0 0 {name=l50 lab=second_clock_b}
+C {lab_pin.sym} 1520 10 0 0 {name=l51 lab=second_clock}
 C {lab_pin.sym} 1680 -40 0 1 {name=l52 lab=quarter}
 C {lab_pin.sym} 1680 -20 0 1 {name=l53 lab=quarter_b}
 C {lab_pin.sym} 1520 20 0 0 {name=l54 lab=VBN}
@@ -87,3 +87,13 @@ C {lab_pin.sym} 1920 40 0 0 {name=l64 lab=VBP}
 C {lab_pin.sym} 1920 60 0 0 {name=l65 lab=STBY}
 C {lab_pin.sym} 2000 -100 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 2000 100 0 0 {name=l67 lab=VSS}
+C {cml_buf_x1.sym} 2400 0 0 0 {name=xstage_buffer}
+C {lab_pin.sym} 2320 -40 0 0 {name=l68 lab=half}
+C {lab_pin.sym} 2320 -20 0 0 {name=l69 lab=half_b}
+C {lab_pin.sym} 2480 -40 0 1 {name=l70 lab=second_clock}
+C {lab_pin.sym} 2480 -20 0 1 {name=l71 lab=second_clock_b}
+C {lab_pin.sym} 2320 20 0 0 {name=l72 lab=VBN}
+C {lab_pin.sym} 2320 40 0 0 {name=l73 lab=VBP}
+C {lab_pin.sym} 2320 60 0 0 {name=l74 lab=STBY}
+C {lab_pin.sym} 2400 -100 0 0 {name=l75 lab=VDD}
+C {lab_pin.sym} 2400 100 0 0 {name=l76 lab=VSS}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {tail: five two-finger units, ten 4/0.5 mirror fingers, 200 uA from VBN through the gate switch; each side of a pair two two-finger units of 2/0.13} 40 -520 0 0 0.3 0.3 {}
+T {tail: five two-finger units, ten 4/0.5 mirror fingers, 200 uA from VBN through the gate switch; each side of a pair two two-finger units of 2/0.13, 2.86/0.13 in the hold pair} 40 -520 0 0 0.3 0.3 {}
 T {loads: PMOS of 10 fingers 0.4/0.13 in triode, gates on VBP, bulk on VDD} 40 -490 0 0 0.3 0.3 {}
-T {dummies: one 2/0.13 finger at each end of a pair strip, drain on the strip's source, gate and source on VSS} 40 -430 0 0 0.3 0.3 {}
+T {dummies: one finger of the strip's width at each end of a pair strip, drain on the strip's source, gate and source on VSS} 40 -430 0 0 0.3 0.3 {}
 T {transparent while CLK is high: the clock pair steers the tail to the track pair (ts) or the hold pair (hs)} 40 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MT l=0.5u w=8u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l1 lab=tail}
@@ -33,12 +33,12 @@ C {lab_pin.sym} 280 -80 0 1 {name=l17 lab=Q}
 C {lab_pin.sym} 240 -50 0 0 {name=l18 lab=D_b}
 C {lab_pin.sym} 280 -20 0 1 {name=l19 lab=ts}
 C {lab_pin.sym} 280 -50 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -50 0 0 {name=MH l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -50 0 0 {name=MH l=0.13u w=5.72u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -80 0 1 {name=l21 lab=Q_b}
 C {lab_pin.sym} 400 -50 0 0 {name=l22 lab=Q}
 C {lab_pin.sym} 440 -20 0 1 {name=l23 lab=hs}
 C {lab_pin.sym} 440 -50 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -50 0 0 {name=MHB l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -50 0 0 {name=MHB l=0.13u w=5.72u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -80 0 1 {name=l25 lab=Q}
 C {lab_pin.sym} 560 -50 0 0 {name=l26 lab=Q_b}
 C {lab_pin.sym} 600 -20 0 1 {name=l27 lab=hs}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 760 -80 0 1 {name=l44 lab=ts}
 C {lab_pin.sym} 720 -50 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 760 -20 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 760 -50 0 1 {name=l47 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -50 0 0 {name=MXH l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -50 0 0 {name=MXH l=0.13u w=2.86u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -80 0 1 {name=l48 lab=hs}
 C {lab_pin.sym} 860 -50 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 900 -20 0 1 {name=l50 lab=VSS}

@@ -8,11 +8,14 @@ source [file join [file dirname [file normalize [info script]]] parts.tcl]
 # track and hold drains are the outputs, so their strips keep two contacts
 # (coverage 34). That shortens the drain Metal1 facing the sources, which
 # takes about 0.7 fF off each output, and leaves 50 uA a contact.
+# The hold fingers are 2.86 um, 1.43 times the others, so that the hold pair
+# still switches the whole tail at 125 C with the swing of bcs loads.
 set tail_pattern DTTTTTD
+set hold_w 2.86
 set pair_pattern DABBAD
 set clock [list pattern $pair_pattern gate_a CLK gate_b CLK_b drain_a ts drain_b hs source tail]
 set track [list pattern $track_pattern gate_a D gate_b D_b drain_a Q_b drain_b Q source ts coverage 34]
-set hold [list pattern $pair_pattern gate_a Q gate_b Q_b drain_a Q_b drain_b Q source hs coverage 34]
+set hold [list pattern $pair_pattern gate_a Q gate_b Q_b drain_a Q_b drain_b Q source hs coverage 34 width $hold_w]
 set outdir [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
 
 # DRAWING

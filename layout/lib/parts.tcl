@@ -89,7 +89,8 @@ proc parts::tail_row {pattern x0 {gates track}} {
 # device whose source and drain are one net the whole net's diffusion.
 # A segment may also give the contact coverage of its strips in percent
 # (coverage); Metal1 then covers only the contacts, and a via outside them
-# is reached by a Metal1 spur from the strip.
+# is reached by a Metal1 spur from the strip. A segment with a finger
+# width of its own (width) keeps the row's gate pad line and grows down.
 proc parts::pair_row {segments buses straps x0} {
     variable pair_w
     variable pair_l
@@ -118,8 +119,9 @@ proc parts::pair_row {segments buses straps x0} {
     set index 0
     foreach segment $segments {
         set coverage [expr {[dict exists $segment coverage] ? [dict get $segment coverage] : 100}]
-        set unit [unit $pair_w $pair_l 2 $coverage]
-        set dummy [unit $pair_w $pair_l 1 $coverage]
+        set width [expr {[dict exists $segment width] ? [dict get $segment width] : $pair_w}]
+        set unit [unit $width $pair_l 2 $coverage]
+        set dummy [unit $width $pair_l 1 $coverage]
         set strip [draw::strip pair$index $unit $dummy [dict get $segment pattern] $x $pad_y]
         set y [dict get $strip y]
         set source [dict get $segment source]

@@ -25,7 +25,7 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 | `make block` | places and routes the block cml_clockpath (block/cml_clockpath.v) with OpenROAD on block/flow.tcl and merges the cells' layouts into its GDS with KLayout, all under build/block/; `make` and `make test` run it too |
 | `make test` | builds every view and the routed block under build/, runs `signoff run` on each configuration and prints signoff/pending, then runs the project's own tests on the sign-off run's bench folders |
 | `make edge` | takes the input edge of characterisation again from the extracted cml_buf_x1 and rewrites signoff/edge.toml (committed, so a build does not run it) |
-| `make corners` | runs every bench and spec row at the corners beyond CI (benches/corners.toml, through `signoff run --only spec`) and regenerates doc/corners.md |
+| `make corners` | runs every bench and spec row at the corners beyond CI (benches/corners.toml, through `signoff run --only spec`) and regenerates doc/corners.md, then the block's start from power-up at 125 C with typical and fast transistors (benches/block_corners.toml) |
 | `make montecarlo` | simulates the random offset of cml_dlatch_r's track pair with the kit's mismatch models at tt, 200 samples in 20 ngspice runs at fixed seeds (study/montecarlo.tcl, about four minutes), and regenerates its table in doc/report.md; CI does not run it |
 | `make bands` | simulates CLK to Q of every latch with a capacitor added on Q, on Q_b or between them at tt and ss (benches/bands.toml, 52 runs in about six minutes on 2 cores), regenerates the band table in doc/datasheet.md with study/bands.tcl, and fails when a band differs from its row in signoff/abba_latch.toml; CI does not run it |
 
@@ -35,7 +35,7 @@ Characterisation starts each setup, hold and pulse width search from the limit t
 
 ## Sign-off
 
-The project is signed off with the `signoff` command (version 1.6c on this machine), which the project needs but does not contain. It judges DRC, LVS, extraction, LEF, originality, the Verilog and Liberty models against ngspice, the specification rows of signoff/abba_latch.toml and the rebuilt views. The load and wire-capacitance studies (study/loads.tcl and study/wirecap.tcl) run as benches of that configuration, with their rows loads_hand and wirecap_ratio. signoff/matching.toml signs off the study layout cml_dlatch_r_aabb beside cml_dlatch_r (DRC, LVS, extraction) and holds the gradient rows of the matching study. signoff/block.toml signs off the routed block cml_clockpath against its schematic xschem/cml_clockpath.sch (DRC, LVS, extraction, and the block bench's divide, wake-up and supply rows) and cml_row (DRC, LVS, extraction), the array that layout/cml_row.py writes from the library's cell list with every ordered pair of cells side by side, each cell beside its mirror image, in a row and in a flipped row on its VDD rail; tests/abutment.test fails when a library cell or pair is missing from it. The `[routed]` entry of signoff/abba_latch.toml names the routed block's database and GDS, on which the command runs the kit's DRC and LVS. That check judges only the cells the block uses, so tests/block.test fails when a library cell is missing from block/cml_clockpath.v. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
+The project is signed off with the `signoff` command (version 1.6c on this machine), which the project needs but does not contain. It judges DRC, LVS, extraction, LEF, originality, the Verilog and Liberty models against ngspice, the specification rows of signoff/abba_latch.toml and the rebuilt views. The load and wire-capacitance studies (study/loads.tcl and study/wirecap.tcl) run as benches of that configuration, with their rows loads_hand and wirecap_ratio. signoff/matching.toml signs off the study layout cml_dlatch_r_aabb beside cml_dlatch_r (DRC, LVS, extraction) and holds the gradient rows of the matching study. signoff/block.toml signs off the routed block cml_clockpath against its schematic xschem/cml_clockpath.sch (DRC, LVS, extraction, and the block bench's divide, wake-up and supply rows, its 1 and 2 GHz points at every crossing of supply and temperature at tt, ss and ff, and a start from power-up with the kit's mismatch) and cml_row (DRC, LVS, extraction), the array that layout/cml_row.py writes from the library's cell list with every ordered pair of cells side by side, each cell beside its mirror image, in a row and in a flipped row on its VDD rail; tests/abutment.test fails when a library cell or pair is missing from it. The `[routed]` entry of signoff/abba_latch.toml names the routed block's database and GDS, on which the command runs the kit's DRC and LVS. That check judges only the cells the block uses, so tests/block.test fails when a library cell is missing from block/cml_clockpath.v. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
 
 The locked part of the specification (kinds, kit, corners and the acceptance rows) is in signoff/abba_latch.limits.toml and signoff/matching.limits.toml. They are copies of the specification's lock and are never edited. The lock holds no limits for signoff/block.toml, whose kind, kit and corners are the project's own.
 

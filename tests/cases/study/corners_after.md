@@ -23,6 +23,16 @@ Figures from run Y.
 | tt_rlow | cml_dlatch_r | 322 | 202.6 | 0.964 | 0.435 | 0.075 |
 | tt_rlow | cml_dlatch_p | 318 | 202.1 | 0.959 | 0.428 | 0.074 |
 
+### Dividers from power-up
+
+| Corner | cml_dlatch_r divides (1 divides) | cml_dlatch_r, least differential swing (mV) | cml_dlatch_p divides (1 divides) | cml_dlatch_p, least differential swing (mV) |
+|---|---|---|---|---|
+| tt, -40 C | 1 | 705 | 1 | 681 |
+| tt, 125 C | 1 | 697 | 1 | 641 |
+| ff, -40 C, 1.32 V | 1 | 643 | 1 | 603 |
+| ff, 125 C, sample 1 | 1 | 647 | 1 | 478 |
+| ff, 125 C, 1.08 V | 1 | 608 | 0 | 1 |
+
 ### VBP loop of cml_bias
 
 | Corner | VBP (V) | VBP match (mV) | Settling (ns) | Settling, loaded (ns) | Ripple (mV) | Ripple, loaded (mV) |
