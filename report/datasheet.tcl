@@ -100,6 +100,10 @@ set tables {
     }
 }
 
+# A sentence that follows a table.
+set notes [dict create {Dividers at tt, with the kit's for comparison} \
+    "These lowest points hold at tt. At 125 C with fast transistors a 0.5 GHz sine at the CML levels does not clock the cml_dlatch_p divider, so a slow clock must first be squared by a cml_buf_x1."]
+
 set lines [list "" "Figures from $run." ""]
 foreach {title cell wheres rows} $tables {
     lappend lines "### $title" ""
@@ -120,6 +124,7 @@ foreach {title cell wheres rows} $tables {
         lappend lines "| $label | [join $values { | }] | $unit | $bench |"
     }
     lappend lines ""
+    if {[dict exists $notes $title]} {lappend lines [dict get $notes $title] ""}
 }
 
 # DOCUMENT

@@ -91,6 +91,7 @@ lappend lines ""
 # Two latches of a kind as master and slave, clocked by a sine at the CML
 # levels; the kit's divider runs at tt only, rail to rail.
 set dividers {cml_dlatch_r r cml_dlatch_p p}
+set slow_clock "These lowest points hold at tt. At 125 C with fast transistors a 0.5 GHz sine at the CML levels does not clock the cml_dlatch_p divider, so a slow clock must first be squared by a cml_buf_x1."
 lappend lines "Toggle rates of a divider of two latches of each kind, from the divider bench of the same run." "" \
     "$header Unit |" "$rule---|"
 foreach {cell key} $dividers {
@@ -99,10 +100,10 @@ foreach {cell key} $dividers {
 }
 set kit_rate [figures::of $logs divider tt rate_kit_ghz]
 set lowest [lmap {cell key} $dividers {format "%g GHz (%s)" [figures::of $logs divider tt lowest_${key}_ghz] $cell}]
-lappend lines "" [format "At tt the divider of the kit's sg13g2_dfrbp_1, clocked rail to rail, divides from %g GHz up to %g GHz, so the CML dividers reach %s times its rate. The CML dividers divide from %s upward." \
+lappend lines "" [format "At tt the divider of the kit's sg13g2_dfrbp_1, clocked rail to rail, divides from %g GHz up to %g GHz, so the CML dividers reach %s times its rate. The CML dividers divide from %s upward. %s" \
     [figures::of $logs divider tt lowest_kit_ghz] $kit_rate \
     [join [lmap {cell key} $dividers {format %g [figures::of $logs divider tt ratio_$key]}] " and "] \
-    [join $lowest " and "]] ""
+    [join $lowest " and "] $slow_clock] ""
 
 # DOCUMENT
 figures::replace_section $document report/study.tcl $lines

@@ -328,6 +328,8 @@ Area 435.46 um^2 (28.800 by 15.120 um, from its LEF).
 | Toggle rate, sg13g2_dfrbp_1 (rail-to-rail sine) | 3 | GHz | divider |
 | Lowest dividing point, sg13g2_dfrbp_1 | 0.5 | GHz | divider |
 
+These lowest points hold at tt. At 125 C with fast transistors a 0.5 GHz sine at the CML levels does not clock the cml_dlatch_p divider, so a slow clock must first be squared by a cml_buf_x1.
+
 ### Rails (two rows of cml_buf_x1 sharing one rail)
 
 | Figure | tt | ss | Unit | Bench |

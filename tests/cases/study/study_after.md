@@ -32,7 +32,7 @@ Toggle rates of a divider of two latches of each kind, from the divider bench of
 | Toggle rate | cml_dlatch_r | 4 | 5 | 4 | GHz |
 | Toggle rate | cml_dlatch_p | 3 | 4 | 3 | GHz |
 
-At tt the divider of the kit's sg13g2_dfrbp_1, clocked rail to rail, divides from 0.5 GHz up to 3 GHz, so the CML dividers reach 1.333 and 1 times its rate. The CML dividers divide from 0.5 GHz (cml_dlatch_r) and 0.7 GHz (cml_dlatch_p) upward.
+At tt the divider of the kit's sg13g2_dfrbp_1, clocked rail to rail, divides from 0.5 GHz up to 3 GHz, so the CML dividers reach 1.333 and 1 times its rate. The CML dividers divide from 0.5 GHz (cml_dlatch_r) and 0.7 GHz (cml_dlatch_p) upward. These lowest points hold at tt. At 125 C with fast transistors a 0.5 GHz sine at the CML levels does not clock the cml_dlatch_p divider, so a slow clock must first be squared by a cml_buf_x1.
 
 <!-- end of generated tables -->
 
