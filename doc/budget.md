@@ -186,3 +186,16 @@ A run of commit 4bce091, which only makes the benches share one figure printer, 
 | tests/loads.test, tests/wirecap.test, tests/bands.test | a few seconds each |
 
 These are the spans of their run folders, with the other checks running beside them. `make bands`, which is not in CI, took 6 min 17 s on 2 cores (52 ngspice runs). `make corners` took 412 s for its spec check on 8 cores.
+
+## Start-up and crossing benches
+
+The repair of the hot latches added three kinds of runs to CI: the startup bench (both dividers from a supply ramp, 216 ns at 1 GHz) at tt and ss at -40 C and 125 C, the block's 1 and 2 GHz points at twelve crossings of supply and temperature, and the block from a supply ramp (214 ns at 2 GHz) in two mismatch samples at tt and ss. `.ci/run` of commit 9164a09, on a fresh clone beside a copy of the specification with HOME=$(mktemp -d), `taskset -c 0,1` and nothing else running, passed in 890 s (14 min 50 s) with 718 passed, 0 failed. In that run the spec check took 595 s for signoff/abba_latch.toml and 344 s for signoff/block.toml, beside the other checks.
+
+| Bench | Runs in CI | Span of one run folder in `.ci/run` of 9164a09 |
+|---|---|---|
+| startup (signoff/abba_latch.toml) | 4 | 68 to 124 s |
+| clockpath_crossings (signoff/block.toml) | 12 | 14 to 17 s |
+| clockpath_powerup (signoff/block.toml) | 4 | 67 to 83 s |
+
+These spans overlap with the other checks, as in the table above. The same machine ran the same kind of CI in 1,801 to 2,290 s earlier on 2026-12-21, and the platform's CI of 98e8e02 reported 920 s, so the machine's speed has moved by a factor of two within the day. No run of a tree without these benches was repeated at today's speed, so their share of the 890 s is known only from the spans above.
+
