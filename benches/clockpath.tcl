@@ -5,7 +5,6 @@ namespace eval clockpath {
     variable frequencies {1 2 3 4}      ;# GHz, the divider list's points from 1 to 4 GHz
     variable crossing_frequencies {1 2} ;# GHz, the points that every crossing must divide
     variable powerup_ghz 2
-    variable powerup_settle 400         ;# input periods after the supply ramp, for VBP's loop
     variable ratio 4                    ;# input periods in an output period
     variable settle 12                  ;# input periods before the window
     variable window 4                   ;# output periods judged
@@ -26,8 +25,8 @@ namespace eval clockpath {
 # and OUT_b. With init ic, the divider states start as the divider
 # bench's do, with the input high, so that each master tracks its slave's
 # stored state. With init ramp, both supplies rise from 0 V as in the
-# divider bench's start from power-up, and nothing is set. With a stby_fall time,
-# STBY is high from the start and falls then.
+# divider bench's start from power-up, and nothing is set. With a
+# stby_fall time, STBY is high from the start and falls then.
 proc clockpath::deck {ghz stop vdd header netlist loads {stby_fall ""} {init ic}} {
     variable steps
     set frequency [expr {$ghz * 1e9}]
@@ -120,11 +119,10 @@ proc clockpath::wake_time {waves period fall ratio window least_swing} {
 proc clockpath::point {setup ghz {init ic}} {
     variable ratio
     variable settle
-    variable powerup_settle
     variable window
     variable columns
     set period [expr {1e-9 / $ghz}]
-    set settle [expr {$init eq "ramp" ? $powerup_settle : $settle}]
+    if {$init eq "ramp"} {set settle [divider::startup_periods $ghz]}
     set stop [expr {($settle + $ratio * $window) * $period}]
     set folder [file join [dict get $setup dir] [divider::folder_name block_$init $ghz]]
     set deck [deck $ghz $stop [dict get $setup vdd] [dict get $setup header] [dict get $setup netlist] [dict get $setup loads] "" $init]

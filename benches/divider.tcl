@@ -13,7 +13,7 @@ namespace eval divider {
     variable kit sg13g2_dfrbp_1
     variable columns {time out}
     variable ramp 1e-9                                   ;# s, supply ramp of a start from power-up
-    variable startup_settle 200                          ;# clock periods after the ramp, for VBP's loop
+    variable startup_wait 200e-9                         ;# s after the ramp, for VBP's loop
 }
 
 # CYCLE COUNTS
@@ -29,10 +29,16 @@ proc divider::counts {kind ghz} {
 
 # A start from power-up settles until VBP's loop has come up.
 proc divider::settle_window {kind ghz init} {
-    variable startup_settle
     lassign [counts $kind $ghz] settle window
-    if {$init eq "ramp"} {set settle $startup_settle}
+    if {$init eq "ramp"} {set settle [startup_periods $ghz]}
     return [list $settle $window]
+}
+
+# Clock periods at ghz in the wait after a supply ramp; the block bench
+# waits as long.
+proc divider::startup_periods {ghz} {
+    variable startup_wait
+    return [expr {round($startup_wait * $ghz * 1e9)}]
 }
 
 # RUN FILES
