@@ -116,13 +116,15 @@ proc clockpath::wake_time {waves period fall ratio window least_swing} {
 }
 
 # RUNS
-proc clockpath::point {setup ghz {init ic}} {
+# A start from power-up waits wait seconds after the ramp, by default as
+# long as the divider bench does.
+proc clockpath::point {setup ghz {init ic} {wait ""}} {
     variable ratio
-    variable settle
     variable window
     variable columns
     set period [expr {1e-9 / $ghz}]
-    if {$init eq "ramp"} {set settle [divider::startup_periods $ghz]}
+    set settle $clockpath::settle
+    if {$init eq "ramp"} {set settle [divider::startup_periods $ghz $wait]}
     set stop [expr {($settle + $ratio * $window) * $period}]
     set folder [file join [dict get $setup dir] [divider::folder_name block_$init $ghz]]
     set deck [deck $ghz $stop [dict get $setup vdd] [dict get $setup header] [dict get $setup netlist] [dict get $setup loads] "" $init]
@@ -155,8 +157,8 @@ proc clockpath::wake {setup} {
 
 # mode is list (the list points, supply, wiring and wake), crossings
 # (the points that every crossing of supply and temperature must divide)
-# or powerup (one point from a supply ramp).
-proc clockpath::main {{mode list}} {
+# or powerup (one point from a supply ramp, judged wait ns after it).
+proc clockpath::main {{mode list} {wait ""}} {
     global env
     variable frequencies
     variable load_cells
@@ -164,6 +166,13 @@ proc clockpath::main {{mode list}} {
         if {![info exists env($name)]} {error "$name is not set: run this bench through signoff"}
     }
     if {$mode ni {list crossings powerup}} {error "no mode $mode"}
+    if {$wait ne ""} {
+        if {$mode ne "powerup"} {error "a wait is for the powerup mode only"}
+        if {![string is double -strict $wait] || $wait * 1e-9 < $divider::startup_wait} {
+            error "the wait after the ramp must be at least [expr {$divider::startup_wait * 1e9}] ns, not $wait"
+        }
+        set wait [expr {$wait * 1e-9}]
+    }
     if {$mode eq "list" && $env(SIGNOFF_CORNER) ni $clockpath::corners} {
         puts "* no run at $env(SIGNOFF_CORNER): the block's list rows hold at [join $clockpath::corners { and }]"
         return
@@ -185,7 +194,7 @@ proc clockpath::main {{mode list}} {
         return
     }
     if {$mode eq "powerup"} {
-        lassign [point $setup $clockpath::powerup_ghz ramp] divides supply swing
+        lassign [point $setup $clockpath::powerup_ghz ramp $wait] divides supply swing
         runs::figure divides $divides
         runs::figure swing_mv [format %.6g [expr {$swing * 1e3}]]
         return

@@ -34,11 +34,12 @@ proc divider::settle_window {kind ghz init} {
     return [list $settle $window]
 }
 
-# Clock periods at ghz in the wait after a supply ramp; the block bench
-# waits as long.
-proc divider::startup_periods {ghz} {
+# Clock periods at ghz in the wait after a supply ramp, startup_wait
+# unless another wait in seconds is given.
+proc divider::startup_periods {ghz {wait ""}} {
     variable startup_wait
-    return [expr {round($startup_wait * $ghz * 1e9)}]
+    if {$wait eq ""} {set wait $startup_wait}
+    return [expr {round($wait * $ghz * 1e9)}]
 }
 
 # RUN FILES

@@ -163,4 +163,28 @@ test mode-garbled {a mode other than list, crossings or powerup fails} -setup {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {unset ::env($name)}
 } -returnCodes error -result {no mode sideways}
 
+# WAIT AFTER THE RAMP
+proc main_with_env {args} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {set ::env($name) x}
+    set status [catch {clockpath::main {*}$args} result]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {unset ::env($name)}
+    return -code $status $result
+}
+
+test wait-periods {a 500 ns wait holds 1000 input periods at 2 GHz, the default 400} -body {
+    list [divider::startup_periods 2 500e-9] [divider::startup_periods 2]
+} -result {1000 400}
+
+test wait-short {a wait just under the 200 ns that VBP's loop needs fails} -body {
+    main_with_env powerup 199.9
+} -returnCodes error -result {the wait after the ramp must be at least 200.0 ns, not 199.9}
+
+test wait-garbled {a wait that is no number fails} -body {
+    main_with_env powerup soon
+} -returnCodes error -result {the wait after the ramp must be at least 200.0 ns, not soon}
+
+test wait-other-mode {a wait given to another mode than powerup fails} -body {
+    main_with_env crossings 500
+} -returnCodes error -result {a wait is for the powerup mode only}
+
 cleanupTests

@@ -25,7 +25,7 @@ The remaining cells of the architecture are listed in signoff/pending with the s
 | `make block` | places and routes the block cml_clockpath (block/cml_clockpath.v) with OpenROAD on block/flow.tcl and merges the cells' layouts into its GDS with KLayout, all under build/block/; `make` and `make test` run it too |
 | `make test` | builds every view and the routed block under build/, runs `signoff run` on each configuration and prints signoff/pending, then runs the project's own tests on the sign-off run's bench folders |
 | `make edge` | takes the input edge of characterisation again from the extracted cml_buf_x1 and rewrites signoff/edge.toml (committed, so a build does not run it) |
-| `make corners` | runs every bench and spec row at the corners beyond CI (benches/corners.toml, through `signoff run --only spec`) and regenerates doc/corners.md, then the block's start from power-up at 125 C with typical and fast transistors (benches/block_corners.toml) |
+| `make corners` | runs every bench and spec row at the corners beyond CI (benches/corners.toml, through `signoff run --only spec`) and regenerates doc/corners.md, then the block's start from power-up at every crossing of supply and temperature at tt, ss and ff, judged 500 ns after the ramp, and at 125 C with typical and fast transistors 200 ns after it (benches/block_corners.toml) |
 | `make montecarlo` | simulates the random offset of cml_dlatch_r's track pair with the kit's mismatch models at tt, 200 samples in 20 ngspice runs at fixed seeds (study/montecarlo.tcl, about four minutes), and regenerates its table in doc/report.md; CI does not run it |
 | `make bands` | simulates CLK to Q of every latch with a capacitor added on Q, on Q_b or between them at tt and ss (benches/bands.toml, 52 runs in about six minutes on 2 cores), regenerates the band table in doc/datasheet.md with study/bands.tcl, and fails when a band differs from its row in signoff/abba_latch.toml; CI does not run it |
 
