@@ -16,7 +16,7 @@ namespace eval clockpath {
     variable columns {time out supply}
     variable load_cells {cml_buf_x1 cml_bias}
     variable corners {tt ss}            ;# the corners of the block's rows
-    variable pairs {IN clock first_master half second_clock second_master quarter OUT}
+    variable pairs {IN clock first_master half half_buffered second_clock second_master quarter OUT}
 }
 
 # DECKS
@@ -54,7 +54,7 @@ proc clockpath::deck {ghz stop vdd header netlist loads {stby_fall ""} {init ic}
         "xload_bias load_iref load_vbn load_vbp 0 vdd_load 0 cml_bias" \
         "xload out out_b load_y load_y_b load_vbn load_vbp 0 vdd_load 0 cml_buf_x1"
     if {$init eq "ic"} {
-        lappend lines ".ic v(xblock.clock)=$vdd v(xblock.clock_b)=$low v(xblock.half)=$vdd v(xblock.half_b)=$low v(xblock.second_clock)=$vdd v(xblock.second_clock_b)=$low v(xblock.first_master)=$low v(xblock.first_master_b)=$vdd v(xblock.quarter)=$vdd v(xblock.quarter_b)=$low v(xblock.second_master)=$low v(xblock.second_master_b)=$vdd"
+        lappend lines ".ic v(xblock.clock)=$vdd v(xblock.clock_b)=$low v(xblock.half)=$vdd v(xblock.half_b)=$low v(xblock.half_buffered)=$vdd v(xblock.half_buffered_b)=$low v(xblock.second_clock)=$vdd v(xblock.second_clock_b)=$low v(xblock.first_master)=$low v(xblock.first_master_b)=$vdd v(xblock.quarter)=$vdd v(xblock.quarter_b)=$low v(xblock.second_master)=$low v(xblock.second_master_b)=$vdd"
     }
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran $step [format %.12g $stop] 0 $step" "let out = v(out) - v(out_b)" "let supply = -i(vdd)" \

@@ -13,6 +13,7 @@ module cml_clockpath (
     wire clock, clock_b;
     wire first_master, first_master_b;
     wire half, half_b;
+    wire half_buffered, half_buffered_b;
     wire second_clock, second_clock_b;
     wire second_master, second_master_b;
     wire quarter, quarter_b;
@@ -32,9 +33,12 @@ module cml_clockpath (
         .Q(half), .Q_b(half_b), .VBN(VBN), .VBP(VBP), .STBY(STBY));
 
     // SECOND STAGE
-    // A buffer clocks the second stage. The first stage's outputs, loaded
-    // by their wire and both clock pairs, swing too little at 125 C.
-    cml_buf_x1 stage_buffer (.A(half), .A_b(half_b), .Y(second_clock), .Y_b(second_clock_b),
+    // Two buffers in a row clock the second stage. With fast transistors at
+    // 125 C the first stage's slow edges leave one buffer's output too small
+    // for the second stage to keep dividing.
+    cml_buf_x1 stage_buffer (.A(half), .A_b(half_b), .Y(half_buffered), .Y_b(half_buffered_b),
+        .VBN(VBN), .VBP(VBP), .STBY(STBY));
+    cml_buf_x1 second_clock_buffer (.A(half_buffered), .A_b(half_buffered_b), .Y(second_clock), .Y_b(second_clock_b),
         .VBN(VBN), .VBP(VBP), .STBY(STBY));
     cml_dlatch_p_sleep second_master_latch (.D(quarter_b), .D_b(quarter), .CLK(second_clock), .CLK_b(second_clock_b),
         .Q(second_master), .Q_b(second_master_b), .VBN(VBN), .VBP(VBP), .STBY(STBY));

@@ -4,9 +4,9 @@ namespace eval placement {
     # edge and every odd row is flipped onto the VDD rail below it.
     variable rows {
         {bias input_buffer first_master_latch}
-        {output_buffer second_slave_latch second_master_latch stage_buffer first_slave_latch}
+        {output_buffer second_slave_latch second_master_latch second_clock_buffer stage_buffer first_slave_latch}
     }
-    variable core_columns 265    ;# 127.2 um, the longer row
+    variable core_columns 276    ;# 132.48 um, the longer row
     variable column 0.48
     variable row_height 15.12
 

@@ -226,3 +226,8 @@ The block review took up the routed block, the sleeping bias, the refinement of 
      - high
      - An edge rule in the template. The tap under VSS and a p+ tie up each side paint Activ and pSD to the edge in bands that every cell draws alike, so neighbours merge there, and every other shape keeps half its spacing rule from the edge (GatPoly 0.15 um, for pSD.j). The left tie is the guard ring's side. The rppd heads moved 25 nm down. Where a load or switch stood nearer the right edge than EXTB.c or NW.f allow from the new right tie, the cell grew: cml_buf_x1 by two columns, cml_dlatch_r, cml_dlatch_p and cml_dlatch_r_sleep by one.
      - tests/template.test judges every built cell against the edge rule, with a case just inside each edge's clearance and one at it. cml_row (layout/cml_row.py) places every ordered pair of library cells, each cell beside its mirror image on both sides, in a row and in a flipped row on its VDD rail, and signoff/block.toml signs off its DRC, LVS and extraction. tests/abutment.test fails when a library cell or pair is missing from it.
+   * - 7
+     - From power-up with fast transistors at 125 C, the block's second stage could rest balanced.
+     - high
+     - Two cml_buf_x1 in a row clock the second stage.
+     - The block_powerup_late rows of benches/block_corners.toml.

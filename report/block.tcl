@@ -122,7 +122,7 @@ proc block::bench_table {benches divider_benches run} {
     }
     lappend lines "" "Wiring of each differential pair in the extracted block (the cells' own wiring of the net included), from the same run." "" \
         "| Pair | True wire | Complement | Difference | Unit |" "|---|---|---|---|---|"
-    foreach pair {IN clock first_master half second_master quarter OUT} {
+    foreach pair {IN clock first_master half half_buffered second_clock second_master quarter OUT} {
         set true [figures::of $benches clockpath tt wiring_${pair}_ff]
         set complement [figures::of $benches clockpath tt wiring_${pair}_b_ff]
         set difference [figures::of $benches clockpath tt imbalance_${pair}_ff]

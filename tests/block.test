@@ -70,7 +70,7 @@ proc error_of {script} {
 # CELLS OF THE LIBRARY IN THE BLOCK
 test blockcells-block {the block uses every cell of the library's configuration} -body {
     blockcells $library [file join $root block cml_clockpath.v]
-} -result {0 {blockcells: ok, 6 library cells in 8 instances}}
+} -result {0 {blockcells: ok, 6 library cells in 9 instances}}
 
 test blockcells-one-left-out {a block without cml_dlatch_p fails and names it} -body {
     lassign [blockcells $library [without cml_dlatch_p left_out]] status output
@@ -156,8 +156,8 @@ test placement-both-orders {cells of unequal widths abut in either order and end
 
 test placement-core {the core holds the longest row and two rows of the template} -body {
     lassign [placement::core 1000] width height
-    list $width $height [expr {$width >= 81600 + 17280 + 28320}]
-} -result {127200 30240 1}
+    list $width $height [expr {$width >= 3 * 17280 + 26400 + 28800 + 25440}]
+} -result {132480 30240 1}
 
 # STRAP SPANS
 test straps-between {the span between two straps is their distance} -body {

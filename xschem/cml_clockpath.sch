@@ -90,10 +90,20 @@ C {lab_pin.sym} 2000 100 0 0 {name=l67 lab=VSS}
 C {cml_buf_x1.sym} 2400 0 0 0 {name=xstage_buffer}
 C {lab_pin.sym} 2320 -40 0 0 {name=l68 lab=half}
 C {lab_pin.sym} 2320 -20 0 0 {name=l69 lab=half_b}
-C {lab_pin.sym} 2480 -40 0 1 {name=l70 lab=second_clock}
-C {lab_pin.sym} 2480 -20 0 1 {name=l71 lab=second_clock_b}
+C {lab_pin.sym} 2480 -40 0 1 {name=l70 lab=half_buffered}
+C {lab_pin.sym} 2480 -20 0 1 {name=l71 lab=half_buffered_b}
 C {lab_pin.sym} 2320 20 0 0 {name=l72 lab=VBN}
 C {lab_pin.sym} 2320 40 0 0 {name=l73 lab=VBP}
 C {lab_pin.sym} 2320 60 0 0 {name=l74 lab=STBY}
 C {lab_pin.sym} 2400 -100 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 2400 100 0 0 {name=l76 lab=VSS}
+C {cml_buf_x1.sym} 2800 0 0 0 {name=xsecond_clock_buffer}
+C {lab_pin.sym} 2720 -40 0 0 {name=l77 lab=half_buffered}
+C {lab_pin.sym} 2720 -20 0 0 {name=l78 lab=half_buffered_b}
+C {lab_pin.sym} 2880 -40 0 1 {name=l79 lab=second_clock}
+C {lab_pin.sym} 2880 -20 0 1 {name=l80 lab=second_clock_b}
+C {lab_pin.sym} 2720 20 0 0 {name=l81 lab=VBN}
+C {lab_pin.sym} 2720 40 0 0 {name=l82 lab=VBP}
+C {lab_pin.sym} 2720 60 0 0 {name=l83 lab=STBY}
+C {lab_pin.sym} 2800 -100 0 0 {name=l84 lab=VDD}
+C {lab_pin.sym} 2800 100 0 0 {name=l85 lab=VSS}

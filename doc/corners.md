@@ -22,7 +22,7 @@ A whole CI run must finish within 60 minutes on 2 cores. The spec check runs eve
 
 The startup bench (benches/startup.tcl) runs each divider of the divider bench, clocked through a cml_buf_x1 by a 1 GHz square at the CML levels, from a 1 ns supply ramp with no state set, and judges it 200 clock periods later by the divider bench's rule. CI runs it at tt and ss at -40 C and 125 C. `make corners` runs it at every crossing of 1.08 V and 1.32 V with -40 C and 125 C at tt, ss and ff, and in two mismatch samples at ff, 1.32 V and 125 C. The least swing in its table is the least differential peak to peak of an output period.
 
-`make corners` then runs benches/block_corners.toml, which adds to the block's configuration the block's start from power-up at 2 GHz. One row judges it 200 ns after the ramp in two mismatch samples at tt and ff at 125 C (block_powerup_hot). The others judge it 500 ns after the ramp, which tells a slow start from one that never comes, in six samples at ff and 125 C at both supplies (block_powerup_late_fast_hot) and in two at every other crossing of 1.08 V and 1.32 V with -40 C and 125 C at tt, ss and ff (block_powerup_late_crossings and block_powerup_late_fast_cold). In `signoff sim benches/block_corners.toml clockpath_powerup_late` at ff and 125 C on tree deea069 with this bench (2026-12-21), samples 3 and 6 at 1.08 V and sample 3 at 1.32 V rest near balance (15 to 81 mV differential peak to peak) and do not divide.
+`make corners` then runs benches/block_corners.toml, which adds to the block's configuration the block's start from power-up at 2 GHz. One row judges it 200 ns after the ramp in two mismatch samples at tt and ff at 125 C (block_powerup_hot). The others judge it 500 ns after the ramp, which tells a slow start from one that never comes, in six samples at ff and 125 C at both supplies (block_powerup_late_fast_hot) and in two at every other crossing of 1.08 V and 1.32 V with -40 C and 125 C at tt, ss and ff (block_powerup_late_crossings and block_powerup_late_fast_cold). In `signoff run benches/block_corners.toml --only spec` on tree c6047ca-dirty (2026-12-22) the block divided in every sample of every one of these rows, with a least differential peak to peak of 506 mV, and the configuration's only row not passed was block_divided_points, which signoff/pending lists. The spec check of that run took 1,973 s on 8 cores shared with other jobs.
 
 ## Figures at every corner
 

@@ -140,7 +140,7 @@ The figures come from `signoff sim signoff/abba_latch.toml latch` on tree 7605b7
 
 ## Placing and routing with OpenROAD
 
-The cells are LEF blocks, and OpenROAD places and routes them in rows. The block cml_clockpath (block/cml_clockpath.v) is a divide-by-4 clock path that uses every cell: a cml_buf_x1 takes IN and IN_b, two divide-by-2 stages follow (cml_dlatch_r_sleep with cml_dlatch_r, then cml_dlatch_p_sleep with cml_dlatch_p, each slave's outputs crossed back into its master, the second stage clocked through a cml_buf_x1 of its own), and a third cml_buf_x1 drives OUT and OUT_b. One cml_bias serves it. `make block` runs block/flow.tcl and writes build/block/, and the routed check of `signoff run signoff/abba_latch.toml` runs the kit's DRC and LVS on its GDS. A designer who places these cells must do what the flow does:
+The cells are LEF blocks, and OpenROAD places and routes them in rows. The block cml_clockpath (block/cml_clockpath.v) is a divide-by-4 clock path that uses every cell: a cml_buf_x1 takes IN and IN_b, two divide-by-2 stages follow (cml_dlatch_r_sleep with cml_dlatch_r, then cml_dlatch_p_sleep with cml_dlatch_p, each slave's outputs crossed back into its master, the second stage clocked through two cml_buf_x1 in a row), and a fourth cml_buf_x1 drives OUT and OUT_b. One cml_bias serves it. `make block` runs block/flow.tcl and writes build/block/, and the routed check of `signoff run signoff/abba_latch.toml` runs the kit's DRC and LVS on its GDS. A designer who places these cells must do what the flow does:
 
 - **Rows.** The cells name no site. The flow reads block/site.lef (cml_site, 0.48 by 15.12 um) for its rows, and every odd row is flipped (MX) onto the VDD rail of the row below, so two rows share each rail.
 - **Placement.** The cells stand abutted in their rows, placed by script (block/placement.tcl), because the macro placer's halos would keep them apart while the rails and bias tracks join only by abutment. OpenDB turns an instance about its origin when its orientation is set, so a flipped cell is moved by its bounding box after its orientation is set.
@@ -148,55 +148,57 @@ The cells are LEF blocks, and OpenROAD places and routes them in rows. The block
 - **Bias nets.** VBN, VBP and STBY join by abutment along a row, and the router joins the rows as ordinary nets. It does not see the abutment, so the flow routes each bias net from the first cell of each row and joins the other cells' pins to the net again after routing. The layout is the same either way.
 - **Straps.** pdngen draws Metal1 followpins over the rails (1.26 um) and straps on TopMetal1 (2.2 um, VDD and VSS 2 um apart, pitch 60 um), with via stacks where they cross. The strap rule above allows 69.12 um of rail between straps and half of that past a row's last strap, and the flow fails when a strap plan leaves more. pdngen cuts a core grid around blocks and the cells' LEF obstructions cover most of the VDD band of cml_bias and the PMOS-load latches, so the flow declares the cells core cells of cml_site while check_placement and pdngen run, and blocks again for routing.
 
-In `.ci/run` of commits 03fd4d1, 47aefb8 and 3328801 the routed check passed the kit's DRC and LVS of the block (103 devices). A placement that check_placement refuses, a strap plan over the rule and a route that ends with violations each fail `make block` with the tool's message. tests/block.test holds the placement arithmetic, the strap spans, a flow with one LEF missing and a flow with one latch moved off its site, and it fails when a library cell is missing from block/cml_clockpath.v.
+In `signoff run signoff/abba_latch.toml` on tree c6047ca-dirty (2026-12-22) the routed check passed the kit's DRC and LVS of the block (118 devices). A placement that check_placement refuses, a strap plan over the rule and a route that ends with violations each fail `make block` with the tool's message. tests/block.test holds the placement arithmetic, the strap spans, a flow with one LEF missing and a flow with one latch moved off its site, and it fails when a library cell is missing from block/cml_clockpath.v.
 
 The block is signed off a second time as a cell of signoff/block.toml, whose LVS holds its routed GDS to xschem/cml_clockpath.sch, drawn apart from the Verilog. The fault block_feedback_uncrossed (the first stage's feedback joined uncrossed in the Verilog, routed by `make block`) fails that LVS. The block bench (benches/clockpath.tcl) runs on the block's extracted netlist. It drives IN and IN_b with a sine at the CML levels, loads OUT and OUT_b with a cml_buf_x1 on a cml_bias and supply of its own, and judges OUT by the divider bench's rule with four input periods to an output period. For the wake-up run the input runs at 1 GHz, STBY is high for 5 ns and then falls, and the wake-up time is taken from the fall to the first of the output periods that divide up to the end of the run.
 
-In the runs of the tables below, the block divides at 1, 2 and 3 GHz and fails at 4 GHz at both corners, where the divider of two cml_dlatch_r divides up to 4 GHz. At 4 GHz its output rests near balance (55 mV at tt), and signoff/pending lists the row. A cml_buf_x1 between the stages clocks the second stage. The first stage's outputs already carry their own master's D pair and their wire, and with both clock pairs of the second stage on them as well they swing too little at 125 C with typical and fast transistors. With the states set apart, the block divides at 1 and 2 GHz at every crossing of 1.08 V and 1.32 V with -40 C and 125 C at tt, ss and ff (block_crossings). From power-up, 200 ns after a 1 ns supply ramp with no state set, it divides at 2 GHz in two mismatch samples at tt and at ss and 125 C (block_powerup). From power-up with fast transistors at 125 C the block can rest in a state that does not divide. There the second stage stays near balance in two of six mismatch samples at 1.08 V and in one at 1.32 V, 500 ns after the ramp (block_powerup_late_fast_hot in benches/block_corners.toml). After STBY falls the block divides again within 32.7 ns at tt and 63.8 ns at ss and 125 C. The supply current is within 2% of the sum of the cells' own currents (1.603 mA at tt). The bench takes at least 20 time steps in an input period. A run at tt with 40 (`signoff sim` on tree 7605b7e-dirty, 2026-12-21) gave the same verdicts and the same wake-up time.
+In the runs of the tables below, the block divides at 1, 2 and 3 GHz and fails at 4 GHz at both corners, where the divider of two cml_dlatch_r divides up to 4 GHz. At 4 GHz its output periods are 3.7% off at tt and 38.7% at ss and 125 C, against the rule's 2%, and signoff/pending lists the row. Two cml_buf_x1 in a row between the stages clock the second stage. The first stage's outputs already carry their own master's D pair and their wire, and with both clock pairs of the second stage on them as well they swing too little at 125 C with typical and fast transistors. Through one buffer, their slow edges leave the second stage too small a clock with fast transistors at 125 C, with which it does not keep dividing in some mismatch samples, and the second buffer squares it. With the states set apart, the block divides at 1 and 2 GHz at every crossing of 1.08 V and 1.32 V with -40 C and 125 C at tt, ss and ff (block_crossings). From power-up, 200 ns after a 1 ns supply ramp with no state set, it divides at 2 GHz in two mismatch samples at tt and at ss and 125 C (block_powerup). Judged 500 ns after the ramp, which tells a slow start from one that never comes, it divides in six mismatch samples at ff and 125 C at 1.08 V and at 1.32 V, and in two at every other crossing of 1.08 V and 1.32 V with -40 C and 125 C at tt, ss and ff (the block_powerup_late rows of benches/block_corners.toml, which `make corners` runs). After STBY falls the block divides again within 31.8 ns at tt and 60.8 ns at ss and 125 C. The supply current is within 2% of the sum of the cells' own currents (1.814 mA at tt). The bench takes at least 20 time steps in an input period. A run at tt with 40 (`signoff sim` on tree c6047ca-dirty, 2026-12-22) gave the same verdicts and a wake-up time 0.01 ns shorter.
 
 <!-- generated by report/block.tcl; do not edit by hand -->
 
-The routed block cml_clockpath, from `make block` on tree 7605b7e-dirty, 2026-12-21.
+The routed block cml_clockpath, from `make block` on tree c6047ca-dirty, 2026-12-22.
 
 | Figure | Value | Unit |
 |---|---|---|
-| Die | 136.80 x 39.84 | um |
-| Core | 127.20 x 30.24 | um |
+| Die | 142.08 x 39.84 | um |
+| Core | 132.48 x 30.24 | um |
 | Rows | 2 | |
-| Cells | 8 | |
-| Cell area | 3665.09 | um^2 |
-| Utilisation of the core | 95.3 | % |
+| Cells | 9 | |
+| Cell area | 3926.36 | um^2 |
+| Utilisation of the core | 98.0 | % |
 | Straps on TopMetal1, VDD and VSS | 3 and 3 | |
 | Longest rail between straps (ends doubled), against the strap rule | 60.00 of 69.12 | um |
-| Signal wire on Metal3 | 474 | um |
-| Signal wire on Metal4 | 148 | um |
-| Signal wire in all | 623 | um |
-| Vias of signal nets | 79 | |
+| Signal wire on Metal3 | 502 | um |
+| Signal wire on Metal4 | 147 | um |
+| Signal wire in all | 650 | um |
+| Vias of signal nets | 85 | |
 | Global router's overflow | 0 | |
-| Detailed router's violations after each iteration | 2, 1, 0 | |
+| Detailed router's violations after each iteration | 3, 1, 0 | |
 
 
-The routed block on its extracted netlist (the clockpath bench), and the divider of two cml_dlatch_r on the latches' own (the divider bench), from `signoff sim signoff/block.toml clockpath` and `signoff sim signoff/abba_latch.toml divider` on tree 7605b7e-dirty, 2026-12-21.
+The routed block on its extracted netlist (the clockpath bench), and the divider of two cml_dlatch_r on the latches' own (the divider bench), from `signoff sim signoff/block.toml clockpath` and `signoff sim signoff/abba_latch.toml divider` on tree c6047ca-dirty, 2026-12-22.
 
 | Figure | tt | ss, 125 C | Unit |
 |---|---|---|---|
 | Highest list point from 2 GHz up to which cml_clockpath divides by four (the list ends at 4 GHz) | 3 | 3 | GHz |
 | List points from 1 to 4 GHz at which it divides | 3 | 3 |  |
 | Toggle rate of the divider of two cml_dlatch_r | 4 | 4 | GHz |
-| Supply current of the block at 2 GHz, IREF included | 1.581 | 1.576 | mA |
-| STBY falling to the first of the output periods that divide, input at 1 GHz | 32.7 | 63.8 | ns |
+| Supply current of the block at 2 GHz, IREF included | 1.790 | 1.785 | mA |
+| STBY falling to the first of the output periods that divide, input at 1 GHz | 31.8 | 60.8 | ns |
 
 Wiring of each differential pair in the extracted block (the cells' own wiring of the net included), from the same run.
 
 | Pair | True wire | Complement | Difference | Unit |
 |---|---|---|---|---|
-| IN, IN_b | 2.71 | 2.74 | 0.04 | fF |
-| clock, clock_b | 7.75 | 8.26 | 0.51 | fF |
-| first_master, first_master_b | 10.46 | 10.87 | 0.42 | fF |
-| half, half_b | 14.17 | 15.07 | 0.91 | fF |
-| second_master, second_master_b | 15.57 | 16.80 | 1.23 | fF |
-| quarter, quarter_b | 19.20 | 18.12 | 1.08 | fF |
-| OUT, OUT_b | 3.77 | 4.64 | 0.87 | fF |
+| IN, IN_b | 2.75 | 2.75 | 0.00 | fF |
+| clock, clock_b | 9.16 | 10.08 | 0.92 | fF |
+| first_master, first_master_b | 9.03 | 9.53 | 0.50 | fF |
+| half, half_b | 12.51 | 13.04 | 0.54 | fF |
+| half_buffered, half_buffered_b | 8.29 | 8.82 | 0.53 | fF |
+| second_clock, second_clock_b | 18.12 | 16.57 | 1.54 | fF |
+| second_master, second_master_b | 15.57 | 16.80 | 1.22 | fF |
+| quarter, quarter_b | 19.19 | 18.11 | 1.08 | fF |
+| OUT, OUT_b | 3.75 | 4.62 | 0.87 | fF |
 
 <!-- end of generated tables -->
 
@@ -206,7 +208,7 @@ Every figure comes from the extracted netlist of the layout, simulated in ngspic
 
 <!-- generated by report/datasheet.tcl; do not edit by hand -->
 
-Figures from `signoff sim signoff/abba_latch.toml BENCH` on tree 7605b7e-dirty, 2026-12-21.
+Figures from `signoff sim signoff/abba_latch.toml BENCH` on tree c6047ca-dirty, 2026-12-22.
 
 ### cml_bias
 
