@@ -204,4 +204,4 @@ These spans overlap with the other checks, as in the table above. The same machi
 
 The block's starts from power-up judged 500 ns after the ramp run in `make corners` only. In `signoff run benches/block_corners.toml --only spec` on tree c6047ca-dirty (2026-12-22, on 8 cores shared with a sign-off run of the library), each of the 32 run folders of clockpath_powerup_late took 272 to 511 s, and the spec check 1,973 s.
 
-The second stage buffer adds one cml_buf_x1 to every block run of CI. `.ci/run` of commit 508aa37, on a fresh clone beside a copy of the specification, with an empty HOME, `taskset -c 0,1` and nothing else running (2026-12-22), passed in 2,520 s (42 min) with 722 passed, 0 failed. Its arcs took 1,312 s, the library's spec check 1,700 s and the block's 1,056 s. The run of deea069 the day before took 868 s, so the machine has again moved by about a factor of two, and CI now lies 3 minutes inside the 45 that the project keeps to.
+The second stage buffer adds one cml_buf_x1 to every block run of CI. `.ci/run` of commit 508aa37, on a fresh clone beside a copy of the specification, with an empty HOME, `taskset -c 0,1` and nothing else running (2026-12-22), passed in 2,520 s (42 min) with 722 passed, 0 failed. Its arcs took 1,312 s, the library's spec check 1,700 s and the block's 1,056 s. The same CI of commit 591994e, which changes only this file, passed in 2,820 s (47 min) with the same count, its arcs taking 1,414 s. The run of deea069 the day before took 868 s, so the machine's speed has moved by a factor of about three. At this speed CI lies about at the 45 minutes that the project keeps to, one run inside and one 2 minutes past, and under the 60 allowed.
